@@ -1,0 +1,80 @@
+# Giebel-Bias
+
+Giebel-Bias is a self-biased master bias current generator for the analog peripherals of a microcontroller on IHP SG13G2. A beta-multiplier loop of sg13_hv MOS sets a PTAT current through an rppd resistor, I = UT·ln(8)/R, and eight cascoded outputs copy it: four sources from VDD and four sinks to VSS. RANGE selects 500 nA or 5 uA per output. The IP runs untrimmed from one 2.2 to 3.6 V supply over -40 to 125 C and uses sg13_hv MOS, rppd and cap_cmim only.
+
+```
+ EN, RANGE
+     |
+ +---v-----+  ENB, RSEL   +-------------------------+  VP, VCP   +---------+
+ | control |------------->| bias_core               |----------->| out_src |--> ISRC[3:0]
+ |         |--+           |  PMOS mirror, cascoded  |            +---------+
+ +---------+  | clamps    |  NMOS pair 1+8, cascoded|  VP, VCP,  +---------+
+              +---------->|  R in rppd units, tap   |  VCN       | out_snk |--> ISNK[3:0]
+ +---------+   kick       |  CP, CN, Cc             |----------->| own VNO |
+ | startup |<------------>|                         |            +---------+
+ +---------+   sense      +-----+-------------^-----+
+                          VP, VN|             |VCP, VCN
+                          +-----v-------------+-----+
+                          | casc_bias               |
+                          +-------------------------+
+```
+
+## Results
+
+Figures from one whole `signoff run signoff/giebel_bias.toml` on the schematic (first cut). Every figure is from the schematic; nothing is drawn or extracted yet. Corners: tt is typical, 3.3 V, 27 C; ss_cold is slow, 2.2 V, -40 C with wcs resistors and caps; ff_hot is fast, 3.6 V, 125 C with bcs resistors and caps.
+
+| Row | Limit | Figure | Bench, corner | Status |
+|---|---|---|---|---|
+| Output current, 500 nA range, typical | 475 to 525 nA | 499.5 to 500.3 nA | accuracy, tt | met |
+| Output current, 5 uA range, typical | 4.75 to 5.25 uA | 4.942 to 4.945 uA | accuracy, tt | met |
+| Output current, 500 nA range, corners | 250 to 1000 nA | 360.3 to 724.3 nA | accuracy, ss_cold and ff_hot | met |
+| Output current, 5 uA range, corners | 2.5 to 10 uA | 3.573 to 7.487 uA | accuracy, ss_cold and ff_hot | met |
+| Line sensitivity, 500 nA range | below 2 %/V | 1.14 %/V | line, ff_hot | met |
+| Line sensitivity, 5 uA range | below 2 %/V | 0.40 %/V | line, ss_cold | met |
+| Start-up to 5%, 500 nA range | 10 us | 11.5 us | startup, ss_cold | open |
+| Start-up to 5%, 5 uA range | 10 us | 7.1 us | startup, ss_cold | met |
+| Overshoot, 500 nA range | below 10% | 75% | stability, ff_hot (after EN) | open |
+| Overshoot, 5 uA range | below 10% | 4.8% | stability, ss_cold | met |
+| Settling to 1%, 500 nA range | 5 us | 11.9 us | stability, ss_cold (after EN) | open |
+| Settling to 1%, 5 uA range | 5 us | 7.5 us | stability, ss_cold (after EN) | open |
+| Output mismatch sigma, sources and sinks, 500 nA | below 3% | 1.74%, 1.65% | mismatch, tt, 30 samples | met |
+| Output mismatch sigma, sources and sinks, 5 uA | below 3% | 1.45%, 1.33% | mismatch, tt, 30 samples | met |
+| Supply current less outputs, 500 nA range | below 3 uA | 1.82 uA | supply, tt | met |
+| Supply current less outputs, 5 uA range | below 30 uA | 17.98 uA | supply, tt | met |
+| Power-down current | below 200 nA | 11.5 nA | supply, ff_hot | met |
+| Model against transistors | below 3% | not built | | open |
+
+Every open row stands in signoff/pending with its reason.
+
+## Pins
+
+| Pin | Type | Function |
+|---|---|---|
+| VDD | supply | 2.2 to 3.6 V |
+| VSS | supply | ground and substrate |
+| EN | input, VDD-level CMOS | high runs the IP, low powers it down |
+| RANGE | input, VDD-level CMOS | low gives 500 nA, high gives 5 uA per output |
+| ISRC[3:0] | output | cascoded PMOS current sources from VDD, 0.7 V compliance |
+| ISNK[3:0] | output | cascoded NMOS current sinks to VSS, 0.7 V compliance |
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| xschem/ | the six leaf schematics, typed out by xschem/draw_blocks.py from its device tables |
+| spice/giebel_bias.spice | hand-written top level |
+| bench/ | one ngspice deck per bench, the load fixtures in bench/lib, and measure.py, which turns the currents a deck writes into figures |
+| signoff/ | the sign-off configuration, its copy of the locked limits, and the pending list |
+| tests/ | tests of measure.py, their cases, and the planted faults |
+| doc/ | the design review table and the design failures |
+
+## Commands
+
+- `make` netlists the schematics and runs the accuracy and supply benches at tt, which print every output current and the supply current.
+- `make test` netlists the schematics, runs the project's own tests and then `signoff run` on every configuration in signoff/. This is what CI runs (.ci/run).
+- `make sim BENCH=stability CORNER=ss_cold` runs one bench at one corner.
+- `make schematics` types the schematics out again after the device tables in xschem/draw_blocks.py change.
+
+## Tools
+
+The project needs ngspice, xschem, Python 3 with pytest, make, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command that runs the benches at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.

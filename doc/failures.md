@@ -1,0 +1,39 @@
+# Design failures
+
+Each note gives what was seen, its cause and the fix. Runs are ngspice transients on the schematic unless a note says otherwise.
+
+## Cascode bias in strong inversion on the 5 uA range
+The first loop simulation at tt put the NMOS cascode node D2N at 1.23 V on the 5 uA range, with VCN at 2.1 V and VCP at 0.93 V. The self-cascode diodes in casc_bias had a 1 um by 1 um top device that ran at IC near 10, so the headroom they set grew with the square root of the current. MNC1, whose drain is VN, fell into triode.
+Fix: a wider top device (1u/0.5u for NMOS, 4u/0.5u for PMOS) and a long bottom device. The headroom still grows with current, from 0.12 V to 0.43 V on D1N across corners and ranges, because an all-weak-inversion self-cascode with the 150x density ratio that 5 UT needs would be larger than the pair. MNC1 and MPC2 sit on the diode sides of the loop and are allowed to leave saturation hot, which costs nothing because VN and VP are set by MN1 and MP2.
+
+## Start-up kick copied to the outputs
+The first start-up pushed VN and VCN and pulled VP at equal strength. VN rose to 0.55 V while VCN was still low, and when VCN came up the low range sources read 8 uA for about 100 ns.
+Fix: VCN and VCP are kicked harder than VN and VP, so the cascodes come alive first, and the sense copies were widened to 1/8 (PMOS) and 1/4 (NMOS) so that K falls sooner.
+
+## VNO kick too strong
+With a kick on VNO of the same strength as the one on VN the sinks carried 1.5 uA during the kick on the 500 nA range.
+Fix: the VNO kick device was lengthened to 150 um.
+
+## Resistor unit left floating
+A slip in the first resistor string started unit 3 at R2 instead of at the tap, so R2 floated and the 500 nA range ran at 5 nA.
+Fix: the string is now typed out by one loop in draw_blocks.py with the tap as a named node.
+
+## Line sensitivity on the 500 nA range
+The line bench at tt gave 2.27 %/V on the 500 nA range. MN2 ran at 75 mV of drain voltage (2.9 UT), and the short cascode MNC2 let D2N rise by 21 mV over the 1.4 V sweep, so MN2 was not saturated and its current followed the supply.
+Fix: the bottom of the VCN self-cascode went from 5 um to 15 um (D2N now near 0.21 V at tt) and MNC2 became 32u/1u. The same bench now gives 0.87 %/V.
+
+## 5 uA range 2.8% low
+With 19 units and the tap under unit 2 the 5 uA range gave 4.86 uA at tt, because the pair leaves weak inversion there and the current ratio is 9.72 rather than the resistor ratio.
+Fix: 29 units of 3.9 kOhm with the tap under unit 3 (ratio 9.67), which gives 4.94 uA.
+
+## Bench load held the source pins at the supply
+The first load fixture summed the output current into the servo's integrating capacitor and kept its NMOS bulks at VSS, so the source pins sat near VDD and the 5 uA outputs read 0.69 uA.
+Fix: the servo drives the far rail through a voltage buffer, and the mirror bulks follow their sources.
+
+## Settling measured across later events
+The first stability figures included samples from the events after the one being judged, so settle_lo read 314 us at tt.
+Fix: every figure is taken between its event and the event's end, with a test that feeds a signal that misbehaves after the end.
+
+## Operating point of the benches
+At ss_cold the startup bench stopped with 'timestep too small' after the operating point failed, and at the other corners signoff noted that the operating point converged only through the transient fallback. The integrating load servos have no defined DC point with zero output current.
+Fix: every bench starts its transient with uic from all nodes at 0 V, which is the physical state before the supply ramp.
