@@ -11,7 +11,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= accuracy
 
-.PHONY: all netlist schematics sim test unit signoff clean
+.PHONY: all netlist schematics retype sim test unit signoff clean
 
 all: netlist
 	signoff sim $(CONFIG) accuracy --corner tt
@@ -21,6 +21,10 @@ schematics:
 	$(PYTHON) xschem/draw_blocks.py
 
 netlist: $(NETLISTS)
+
+# schematics typed out again into build/sch, which signoff compares with the committed ones
+retype:
+	$(PYTHON) xschem/draw_blocks.py build/sch
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
@@ -34,7 +38,7 @@ sim: netlist
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist retype
 	@echo '--- open items (signoff/pending)'
 	@cat signoff/pending
 	signoff run $(CONFIG)

@@ -41,7 +41,7 @@ C {lab_pin.sym} 1660 0 0 0 {name=l18 lab=VCN}
 C {lab_pin.sym} 1700 30 0 1 {name=l19 lab=D1N}
 C {lab_pin.sym} 1700 0 0 1 {name=l20 lab=VSS}
 T {may leave saturation hot, diode side} 1640 50 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 0 0 0 {name=MNC2 l=1u w=32u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 0 0 0 {name=MNC2 l=1u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 1 {name=l21 lab=VP}
 C {lab_pin.sym} 2080 0 0 0 {name=l22 lab=VCN}
 C {lab_pin.sym} 2120 30 0 1 {name=l23 lab=D2N}
@@ -94,92 +94,92 @@ C {lab_pin.sym} 860 490 0 1 {name=l57 lab=D2N}
 C {lab_pin.sym} 820 520 0 0 {name=l58 lab=VN}
 C {lab_pin.sym} 860 550 0 1 {name=l59 lab=VS}
 C {lab_pin.sym} 860 520 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1260 520 0 0 {name=R1 w=1u l=14.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1260 520 0 0 {name=R1 w=1u l=14.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 490 0 1 {name=l61 lab=VS}
 C {lab_pin.sym} 1260 550 0 1 {name=l62 lab=R1}
 T {unit 3.9 kOhm, 5 uA range uses units 1-3} 1220 570 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rppd.sym} 1680 520 0 0 {name=R2 w=1u l=14.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1680 520 0 0 {name=R2 w=1u l=14.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 490 0 1 {name=l63 lab=R1}
 C {lab_pin.sym} 1680 550 0 1 {name=l64 lab=R2}
-C {sg13g2_pr/rppd.sym} 2100 520 0 0 {name=R3 w=1u l=14.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 520 0 0 {name=R3 w=1u l=14.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 490 0 1 {name=l65 lab=R2}
 C {lab_pin.sym} 2100 550 0 1 {name=l66 lab=TAP}
-C {sg13g2_pr/rppd.sym} 0 780 0 0 {name=R4 w=1u l=14.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 780 0 0 {name=R4 w=1u l=14.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 750 0 1 {name=l67 lab=TAP}
 C {lab_pin.sym} 0 810 0 1 {name=l68 lab=R4}
-C {sg13g2_pr/rppd.sym} 420 780 0 0 {name=R5 w=1u l=14.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 780 0 0 {name=R5 w=1u l=14.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 750 0 1 {name=l69 lab=R4}
 C {lab_pin.sym} 420 810 0 1 {name=l70 lab=R5}
-C {sg13g2_pr/rppd.sym} 840 780 0 0 {name=R6 w=1u l=14.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 780 0 0 {name=R6 w=1u l=14.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 750 0 1 {name=l71 lab=R5}
 C {lab_pin.sym} 840 810 0 1 {name=l72 lab=R6}
-C {sg13g2_pr/rppd.sym} 1260 780 0 0 {name=R7 w=1u l=14.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1260 780 0 0 {name=R7 w=1u l=14.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 750 0 1 {name=l73 lab=R6}
 C {lab_pin.sym} 1260 810 0 1 {name=l74 lab=R7}
-C {sg13g2_pr/rppd.sym} 1680 780 0 0 {name=R8 w=1u l=14.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1680 780 0 0 {name=R8 w=1u l=14.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 750 0 1 {name=l75 lab=R7}
 C {lab_pin.sym} 1680 810 0 1 {name=l76 lab=R8}
-C {sg13g2_pr/rppd.sym} 2100 780 0 0 {name=R9 w=1u l=14.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 780 0 0 {name=R9 w=1u l=14.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 750 0 1 {name=l77 lab=R8}
 C {lab_pin.sym} 2100 810 0 1 {name=l78 lab=R9}
-C {sg13g2_pr/rppd.sym} 0 1040 0 0 {name=R10 w=1u l=14.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1040 0 0 {name=R10 w=1u l=14.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1010 0 1 {name=l79 lab=R9}
 C {lab_pin.sym} 0 1070 0 1 {name=l80 lab=R10}
-C {sg13g2_pr/rppd.sym} 420 1040 0 0 {name=R11 w=1u l=14.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 1040 0 0 {name=R11 w=1u l=14.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 1010 0 1 {name=l81 lab=R10}
 C {lab_pin.sym} 420 1070 0 1 {name=l82 lab=R11}
-C {sg13g2_pr/rppd.sym} 840 1040 0 0 {name=R12 w=1u l=14.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 1040 0 0 {name=R12 w=1u l=14.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 1010 0 1 {name=l83 lab=R11}
 C {lab_pin.sym} 840 1070 0 1 {name=l84 lab=R12}
-C {sg13g2_pr/rppd.sym} 1260 1040 0 0 {name=R13 w=1u l=14.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1260 1040 0 0 {name=R13 w=1u l=14.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 1010 0 1 {name=l85 lab=R12}
 C {lab_pin.sym} 1260 1070 0 1 {name=l86 lab=R13}
-C {sg13g2_pr/rppd.sym} 1680 1040 0 0 {name=R14 w=1u l=14.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1680 1040 0 0 {name=R14 w=1u l=14.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 1010 0 1 {name=l87 lab=R13}
 C {lab_pin.sym} 1680 1070 0 1 {name=l88 lab=R14}
-C {sg13g2_pr/rppd.sym} 2100 1040 0 0 {name=R15 w=1u l=14.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 1040 0 0 {name=R15 w=1u l=14.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 1010 0 1 {name=l89 lab=R14}
 C {lab_pin.sym} 2100 1070 0 1 {name=l90 lab=R15}
-C {sg13g2_pr/rppd.sym} 0 1300 0 0 {name=R16 w=1u l=14.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1300 0 0 {name=R16 w=1u l=14.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1270 0 1 {name=l91 lab=R15}
 C {lab_pin.sym} 0 1330 0 1 {name=l92 lab=R16}
-C {sg13g2_pr/rppd.sym} 420 1300 0 0 {name=R17 w=1u l=14.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 1300 0 0 {name=R17 w=1u l=14.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 1270 0 1 {name=l93 lab=R16}
 C {lab_pin.sym} 420 1330 0 1 {name=l94 lab=R17}
-C {sg13g2_pr/rppd.sym} 840 1300 0 0 {name=R18 w=1u l=14.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 1300 0 0 {name=R18 w=1u l=14.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 1270 0 1 {name=l95 lab=R17}
 C {lab_pin.sym} 840 1330 0 1 {name=l96 lab=R18}
-C {sg13g2_pr/rppd.sym} 1260 1300 0 0 {name=R19 w=1u l=14.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1260 1300 0 0 {name=R19 w=1u l=14.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 1270 0 1 {name=l97 lab=R18}
 C {lab_pin.sym} 1260 1330 0 1 {name=l98 lab=R19}
-C {sg13g2_pr/rppd.sym} 1680 1300 0 0 {name=R20 w=1u l=14.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1680 1300 0 0 {name=R20 w=1u l=14.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 1270 0 1 {name=l99 lab=R19}
 C {lab_pin.sym} 1680 1330 0 1 {name=l100 lab=R20}
-C {sg13g2_pr/rppd.sym} 2100 1300 0 0 {name=R21 w=1u l=14.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 1300 0 0 {name=R21 w=1u l=14.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 1270 0 1 {name=l101 lab=R20}
 C {lab_pin.sym} 2100 1330 0 1 {name=l102 lab=R21}
-C {sg13g2_pr/rppd.sym} 0 1560 0 0 {name=R22 w=1u l=14.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1560 0 0 {name=R22 w=1u l=14.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1530 0 1 {name=l103 lab=R21}
 C {lab_pin.sym} 0 1590 0 1 {name=l104 lab=R22}
-C {sg13g2_pr/rppd.sym} 420 1560 0 0 {name=R23 w=1u l=14.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 1560 0 0 {name=R23 w=1u l=14.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 1530 0 1 {name=l105 lab=R22}
 C {lab_pin.sym} 420 1590 0 1 {name=l106 lab=R23}
-C {sg13g2_pr/rppd.sym} 840 1560 0 0 {name=R24 w=1u l=14.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 1560 0 0 {name=R24 w=1u l=14.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 1530 0 1 {name=l107 lab=R23}
 C {lab_pin.sym} 840 1590 0 1 {name=l108 lab=R24}
-C {sg13g2_pr/rppd.sym} 1260 1560 0 0 {name=R25 w=1u l=14.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1260 1560 0 0 {name=R25 w=1u l=14.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 1530 0 1 {name=l109 lab=R24}
 C {lab_pin.sym} 1260 1590 0 1 {name=l110 lab=R25}
-C {sg13g2_pr/rppd.sym} 1680 1560 0 0 {name=R26 w=1u l=14.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1680 1560 0 0 {name=R26 w=1u l=14.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 1530 0 1 {name=l111 lab=R25}
 C {lab_pin.sym} 1680 1590 0 1 {name=l112 lab=R26}
-C {sg13g2_pr/rppd.sym} 2100 1560 0 0 {name=R27 w=1u l=14.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 1560 0 0 {name=R27 w=1u l=14.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 1530 0 1 {name=l113 lab=R26}
 C {lab_pin.sym} 2100 1590 0 1 {name=l114 lab=R27}
-C {sg13g2_pr/rppd.sym} 0 1820 0 0 {name=R28 w=1u l=14.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1820 0 0 {name=R28 w=1u l=14.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1790 0 1 {name=l115 lab=R27}
 C {lab_pin.sym} 0 1850 0 1 {name=l116 lab=R28}
-C {sg13g2_pr/rppd.sym} 420 1820 0 0 {name=R29 w=1u l=14.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 1820 0 0 {name=R29 w=1u l=14.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 1790 0 1 {name=l117 lab=R28}
 C {lab_pin.sym} 420 1850 0 1 {name=l118 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 1820 0 0 {name=MSW l=0.5u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}

@@ -52,7 +52,7 @@ def wire(name, a, b, c, note=""):
 # BIAS CORE
 RESISTOR_UNITS = 29      # 3 above the tap, 26 below
 RESISTOR_TAP = 3
-RESISTOR_UNIT_L = "14.8u"
+RESISTOR_UNIT_L = "14.5u"
 resistor_string = []
 for k in range(1, RESISTOR_UNITS + 1):
     top = "VS" if k == 1 else ("TAP" if k == RESISTOR_TAP + 1 else f"R{k - 1}")
@@ -71,7 +71,7 @@ BIAS_CORE = {
         pmos("MPC1", "VN", "VCP", "D1P", "45u", "0.5u", 3, "cascode IC < 1 at 5 uA"),
         pmos("MPC2", "VP", "VCP", "D2P", "45u", "0.5u", 3),
         nmos("MNC1", "VN", "VCN", "D1N", "16u", "0.5u", 2, "may leave saturation hot, diode side"),
-        nmos("MNC2", "VP", "VCN", "D2N", "32u", "1u", 2, "long for line rejection, small drain on VP"),
+        nmos("MNC2", "VP", "VCN", "D2N", "16u", "1u", 2, "long for line rejection, small drain on VP"),
         nmos("MN1", "D1N", "VN", "VSS", "100u", "0.5u", 10, "pair unit, diode through MNC1"),
         *pair_units,
         *resistor_string,
@@ -112,7 +112,7 @@ OUT_SRC = {
     "ports": [("VDD", "io"), ("VSS", "io"), ("VP", "i"), ("VCP", "i")] + [(f"ISRC{k}", "o") for k in range(4)],
     "devices": [d for k in range(4) for d in (
         pmos(f"M{k}", f"S{k}", "VP", "VDD", "90u", "1u", 6, "90 um2 for 2% sigma" if k == 0 else ""),
-        pmos(f"MC{k}", f"ISRC{k}", "VCP", f"S{k}", "45u", "0.5u", 3),
+        pmos(f"MC{k}", f"ISRC{k}", "VCP", f"S{k}", "20u", "0.5u", 2, "small drain, pin to VDD coupling" if k == 0 else ""),
         wire(f"CW{k}", f"ISRC{k}", "VSS", "20f"),
     )],
 }
@@ -122,7 +122,7 @@ OUT_SNK = {
     + [(f"ISNK{k}", "o") for k in range(4)],
     "devices": [
         pmos("MR", "SR", "VP", "VDD", "90u", "1u", 6, "copy of the loop from VP"),
-        pmos("MRC", "VNO", "VCP", "SR", "45u", "0.5u", 3),
+        pmos("MRC", "VNO", "VCP", "SR", "10u", "0.5u", 2, "small drain, VNO must stay with VSS"),
         nmos("MNRC", "VNO", "VCN", "DR", "16u", "0.5u", 2),
         nmos("MNR", "DR", "VNO", "VSS", "80u", "2.8u", 4, "own reference, same unit as sinks"),
         nmos("MCL", "VNO", "ENB", "VSS", "1u", "0.5u", 1, "clamp, VNO must not hold charge"),

@@ -22,11 +22,12 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VP}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
 T {copy of the loop from VP} -40 50 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 0 0 0 {name=MRC l=0.5u w=45u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 0 0 0 {name=MRC l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 30 0 1 {name=l5 lab=VNO}
 C {lab_pin.sym} 400 0 0 0 {name=l6 lab=VCP}
 C {lab_pin.sym} 440 -30 0 1 {name=l7 lab=SR}
 C {lab_pin.sym} 440 0 0 1 {name=l8 lab=VDD}
+T {small drain, VNO must stay with VSS} 380 50 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 0 0 0 {name=MNRC l=0.5u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 -30 0 1 {name=l9 lab=VNO}
 C {lab_pin.sym} 820 0 0 0 {name=l10 lab=VCN}

@@ -19,11 +19,12 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VP}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
 T {90 um2 for 2% sigma} -40 50 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 0 0 0 {name=MC0 l=0.5u w=45u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 0 0 0 {name=MC0 l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 30 0 1 {name=l5 lab=ISRC0}
 C {lab_pin.sym} 400 0 0 0 {name=l6 lab=VCP}
 C {lab_pin.sym} 440 -30 0 1 {name=l7 lab=S0}
 C {lab_pin.sym} 440 0 0 1 {name=l8 lab=VDD}
+T {small drain, pin to VDD coupling} 380 50 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/cap_cpara.sym} 840 0 0 0 {name=CW0 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 840 -30 0 1 {name=l9 lab=ISRC0}
 C {lab_pin.sym} 840 30 0 1 {name=l10 lab=VSS}
@@ -32,7 +33,7 @@ C {lab_pin.sym} 1280 30 0 1 {name=l11 lab=S1}
 C {lab_pin.sym} 1240 0 0 0 {name=l12 lab=VP}
 C {lab_pin.sym} 1280 -30 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 1280 0 0 1 {name=l14 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 0 0 0 {name=MC1 l=0.5u w=45u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 0 0 0 {name=MC1 l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 30 0 1 {name=l15 lab=ISRC1}
 C {lab_pin.sym} 1660 0 0 0 {name=l16 lab=VCP}
 C {lab_pin.sym} 1700 -30 0 1 {name=l17 lab=S1}
@@ -45,7 +46,7 @@ C {lab_pin.sym} 20 290 0 1 {name=l21 lab=S2}
 C {lab_pin.sym} -20 260 0 0 {name=l22 lab=VP}
 C {lab_pin.sym} 20 230 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 20 260 0 1 {name=l24 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 260 0 0 {name=MC2 l=0.5u w=45u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 260 0 0 {name=MC2 l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 290 0 1 {name=l25 lab=ISRC2}
 C {lab_pin.sym} 400 260 0 0 {name=l26 lab=VCP}
 C {lab_pin.sym} 440 230 0 1 {name=l27 lab=S2}
@@ -58,7 +59,7 @@ C {lab_pin.sym} 1280 290 0 1 {name=l31 lab=S3}
 C {lab_pin.sym} 1240 260 0 0 {name=l32 lab=VP}
 C {lab_pin.sym} 1280 230 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 1280 260 0 1 {name=l34 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 260 0 0 {name=MC3 l=0.5u w=45u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 260 0 0 {name=MC3 l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 290 0 1 {name=l35 lab=ISRC3}
 C {lab_pin.sym} 1660 260 0 0 {name=l36 lab=VCP}
 C {lab_pin.sym} 1700 230 0 1 {name=l37 lab=S3}
