@@ -37,3 +37,7 @@ Fix: every figure is taken between its event and the event's end, with a test th
 ## Operating point of the benches
 At ss_cold the startup bench stopped with 'timestep too small' after the operating point failed, and at the other corners signoff noted that the operating point converged only through the transient fallback. The integrating load servos have no defined DC point with zero output current.
 Fix: every bench starts its transient with uic from all nodes at 0 V, which is the physical state before the supply ramp.
+
+## Supply steps coupled through the output cascodes
+The 200 mV step from 3.3 V gave 10.5% overshoot on the 500 nA range at tt. The source pins do not follow a 100 ns supply edge (the load servo settles in about 1 us), so the drain junction of the 45 um source cascode to its VDD well carried about 50 nA, and the 45 um PMOS cascode above VNO coupled the step onto the sink reference.
+Fix: source cascodes of 20u/0.5u and a sink reference cascode of 10u/0.5u, both with the drain in the middle of two fingers, and MNC2 at 16u/1u. The same steps now give 6.1% (tt), 8.2% (ss_cold) and 4.2% (ff_hot). The smaller cascodes moved the typical currents by 1.5%, so the resistor unit went from 14.8 um to 14.5 um.
