@@ -189,13 +189,26 @@ BLOCKS = {
 
 # DRAWING
 COLUMNS = 6
-PITCH_X = 420
-PITCH_Y = 260
+PITCH_X = 460
+PITCH_Y = 320
+
+
+def stub_direction(dx, dy):
+    """Stub from a pin to its label, away from the symbol, so labels clear its texts."""
+    if dy < 0:
+        return 0, -40
+    if dy > 0:
+        return 0, 40
+    return (-40, 0) if dx < 0 else (120, 0)
 
 
 def lab_pin(x, y, net, right, index):
     flip = 1 if right else 0
     return f"C {{lab_pin.sym}} {x} {y} 0 {flip} {{name=l{index} lab={net}}}"
+
+
+def stub(x, y, dx, dy, net):
+    return f"N {x} {y} {x + dx} {y + dy} {{lab={net}}}"
 
 
 def draw(name, block):
@@ -210,11 +223,13 @@ def draw(name, block):
         symbol, offsets = SYMBOLS[kind]
         lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{name={inst} {props}}}")
         for pin, net in pins.items():
-            dx, dy = offsets[pin]
+            px, py = x + offsets[pin][0], y + offsets[pin][1]
+            sx, sy = stub_direction(*offsets[pin])
             label += 1
-            lines.append(lab_pin(x + dx, y + dy, net, dx >= 0, label))
+            lines.append(stub(px, py, sx, sy, net))
+            lines.append(lab_pin(px + sx, py + sy, net, sx >= 0, label))
         if note:
-            lines.append(f"T {{{note}}} {x - 40} {y + 50} 0 0 0.2 0.2 {{layer=8}}")
+            lines.append(f"T {{{note}}} {x - 40} {y + 90} 0 0 0.2 0.2 {{layer=8}}")
     return "\n".join(lines) + "\n"
 
 
