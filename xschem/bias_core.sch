@@ -310,24 +310,24 @@ C {lab_pin.sym} 940 2310 0 1 {name=l121 lab=VSS}
 N 940 2240 1060 2240 {lab=VSS}
 C {lab_pin.sym} 1060 2240 0 1 {name=l122 lab=VSS}
 T {Ron < 1% of 11.6 kOhm at ss cold} 880 2330 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1380 2240 0 0 {name=CP model=cap_cmim w=48u l=48u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1380 2240 0 0 {name=CP model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 N 1380 2210 1380 2170 {lab=VP}
 C {lab_pin.sym} 1380 2170 0 1 {name=l123 lab=VP}
 N 1380 2270 1380 2310 {lab=VDD}
 C {lab_pin.sym} 1380 2310 0 1 {name=l124 lab=VDD}
-T {VDD on the bottom plate} 1340 2330 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1840 2240 0 0 {name=CN model=cap_cmim w=48u l=48u m=1 spiceprefix=X}
+T {150x the cross-rail load, VDD on the bottom plate} 1340 2330 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 1840 2240 0 0 {name=CN model=cap_cmim w=53u l=53u m=1 spiceprefix=X}
 N 1840 2210 1840 2170 {lab=VN}
 C {lab_pin.sym} 1840 2170 0 1 {name=l125 lab=VN}
 N 1840 2270 1840 2310 {lab=VSS}
 C {lab_pin.sym} 1840 2310 0 1 {name=l126 lab=VSS}
-T {VSS on the bottom plate} 1800 2330 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 2300 2240 0 0 {name=CC model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+T {150x Cc and the MPC1 drain, VSS on the bottom plate} 1800 2330 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 2300 2240 0 0 {name=CC model=cap_cmim w=2.8u l=2.8u m=1 spiceprefix=X}
 N 2300 2210 2300 2170 {lab=VP}
 C {lab_pin.sym} 2300 2170 0 1 {name=l127 lab=VP}
 N 2300 2270 2300 2310 {lab=VN}
 C {lab_pin.sym} 2300 2310 0 1 {name=l128 lab=VN}
-T {gate to gate damping, VN on the bottom plate} 2260 2330 0 0 0.2 0.2 {layer=8}
+T {12 fF, VN on the bottom plate} 2260 2330 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/cap_cpara.sym} 0 2560 0 0 {name=CWP model=cparasitic C=30f spiceprefix=X}
 N 0 2530 0 2490 {lab=VP}
 C {lab_pin.sym} 0 2490 0 1 {name=l129 lab=VP}
@@ -361,13 +361,13 @@ N 2300 2530 2300 2490 {lab=VCN}
 C {lab_pin.sym} 2300 2490 0 1 {name=l139 lab=VCN}
 N 2300 2590 2300 2630 {lab=VSS}
 C {lab_pin.sym} 2300 2630 0 1 {name=l140 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 2880 0 0 {name=CPLP model=cparasitic C=170f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 2880 0 0 {name=CPLP model=cparasitic C=120f spiceprefix=X}
 N 0 2850 0 2810 {lab=VDD}
 C {lab_pin.sym} 0 2810 0 1 {name=l141 lab=VDD}
 N 0 2910 0 2950 {lab=VSS}
 C {lab_pin.sym} 0 2950 0 1 {name=l142 lab=VSS}
 T {CP bottom plate, 74 aF/um2} -40 2970 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 460 2880 0 0 {name=CPLC model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 460 2880 0 0 {name=CPLC model=cparasitic C=1f spiceprefix=X}
 N 460 2850 460 2810 {lab=VN}
 C {lab_pin.sym} 460 2810 0 1 {name=l143 lab=VN}
 N 460 2910 460 2950 {lab=VSS}

@@ -89,15 +89,15 @@ C {lab_pin.sym} 480 250 0 1 {name=l31 lab=VDD}
 N 480 320 600 320 {lab=VDD}
 C {lab_pin.sym} 600 320 0 1 {name=l32 lab=VDD}
 T {ratio 8 sets 0.12 to 0.32 V on D1P} 420 410 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 920 320 0 0 {name=CVCN model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 920 320 0 0 {name=CVCN model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 N 920 290 920 250 {lab=VCN}
 C {lab_pin.sym} 920 250 0 1 {name=l33 lab=VCN}
 N 920 350 920 390 {lab=VSS}
 C {lab_pin.sym} 920 390 0 1 {name=l34 lab=VSS}
-T {rail cap for supply steps} 880 410 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1380 320 0 0 {name=CVCP model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+T {150x its cross-rail load} 880 410 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 1380 320 0 0 {name=CVCP model=cap_cmim w=46u l=46u m=1 spiceprefix=X}
 N 1380 290 1380 250 {lab=VCP}
 C {lab_pin.sym} 1380 250 0 1 {name=l35 lab=VCP}
 N 1380 350 1380 390 {lab=VDD}
 C {lab_pin.sym} 1380 390 0 1 {name=l36 lab=VDD}
-T {rail cap for supply steps} 1340 410 0 0 0.2 0.2 {layer=8}
+T {150x its cross-rail load} 1340 410 0 0 0.2 0.2 {layer=8}

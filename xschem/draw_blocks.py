@@ -21,17 +21,17 @@ SYMBOLS = {
 PIN_SYMBOLS = {"i": "ipin.sym", "o": "opin.sym", "io": "iopin.sym"}
 
 
-def mos(kind, name, d, g, s, b, w, l, ng, note=""):
+def mos(kind, name, d, g, s, b, w, l, ng, note="", m=1):
     return (kind, name, {"D": d, "G": g, "S": s, "B": b},
-            f"l={l} w={w} ng={ng} m=1 model=sg13_hv_{kind} spiceprefix=X", note)
+            f"l={l} w={w} ng={ng} m={m} model=sg13_hv_{kind} spiceprefix=X", note)
 
 
-def nmos(name, d, g, s, w, l, ng=1, note="", b="VSS"):
-    return mos("nmos", name, d, g, s, b, w, l, ng, note)
+def nmos(name, d, g, s, w, l, ng=1, note="", b="VSS", m=1):
+    return mos("nmos", name, d, g, s, b, w, l, ng, note, m)
 
 
-def pmos(name, d, g, s, w, l, ng=1, note="", b="VDD"):
-    return mos("pmos", name, d, g, s, b, w, l, ng, note)
+def pmos(name, d, g, s, w, l, ng=1, note="", b="VDD", m=1):
+    return mos("pmos", name, d, g, s, b, w, l, ng, note, m)
 
 
 def rppd(name, p, m, w, l, note=""):
@@ -76,17 +76,17 @@ BIAS_CORE = {
         *pair_units,
         *resistor_string,
         nmos("MSW", "TAP", "RSEL", "VSS", "40u", "0.5u", 4, "Ron < 1% of 11.6 kOhm at ss cold"),
-        cmim("CP", "VP", "VDD", "48u", "48u", "VDD on the bottom plate"),
-        cmim("CN", "VN", "VSS", "48u", "48u", "VSS on the bottom plate"),
-        cmim("CC", "VP", "VN", "5u", "5u", "gate to gate damping, VN on the bottom plate"),
+        cmim("CP", "VP", "VDD", "40u", "40u", "150x the cross-rail load, VDD on the bottom plate"),
+        cmim("CN", "VN", "VSS", "53u", "53u", "150x Cc and the MPC1 drain, VSS on the bottom plate"),
+        cmim("CC", "VP", "VN", "2.8u", "2.8u", "12 fF, VN on the bottom plate"),
         wire("CWP", "VP", "VDD", "30f", "VP routing shielded to VDD"),
         wire("CWPX", "VP", "VSS", "2f", "VP cross-rail wiring"),
         wire("CWN", "VN", "VSS", "30f", "VN routing shielded to VSS"),
         wire("CWS", "VS", "VSS", "20f"),
         wire("CWCP", "VCP", "VDD", "20f"),
         wire("CWCN", "VCN", "VSS", "20f"),
-        wire("CPLP", "VDD", "VSS", "170f", "CP bottom plate, 74 aF/um2"),
-        wire("CPLC", "VN", "VSS", "2f", "CC bottom plate, 74 aF/um2"),
+        wire("CPLP", "VDD", "VSS", "120f", "CP bottom plate, 74 aF/um2"),
+        wire("CPLC", "VN", "VSS", "1f", "CC bottom plate, 74 aF/um2"),
     ],
 }
 
@@ -102,8 +102,8 @@ CASC_BIAS = {
         nmos("MNQC", "VCP", "VCN", "VCP1", "4u", "0.5u", 1),
         pmos("MPT", "VCP", "VCP", "XP", "4u", "0.5u", 1, "self-cascode top"),
         pmos("MPB2", "XP", "VCP", "VDD", "2u", "2u", 1, "ratio 8 sets 0.12 to 0.32 V on D1P"),
-        cmim("CVCN", "VCN", "VSS", "20u", "20u", "rail cap for supply steps"),
-        cmim("CVCP", "VCP", "VDD", "20u", "20u", "rail cap for supply steps"),
+        cmim("CVCN", "VCN", "VSS", "36u", "36u", "150x its cross-rail load"),
+        cmim("CVCP", "VCP", "VDD", "46u", "46u", "150x its cross-rail load"),
     ],
 }
 
@@ -159,9 +159,9 @@ START_UP = {
               ("VNO", "io")],
     "devices": [
         pmos("MSP", "SP", "VP", "VDD", "11.25u", "1u", 1, "sense, PMOS side 1/8"),
-        pmos("MSPC", "K", "VCP", "SP", "5.6u", "0.5u", 1),
+        pmos("MSPC", "K", "VCP", "SP", "2.8u", "0.5u", 1, "small drain, less load on K"),
         nmos("MSNC", "K", "VCN", "SN", "4u", "0.5u", 1, "needs VCN alive to pull K"),
-        nmos("MSN", "SN", "VN", "VSS", "25u", "0.5u", 2, "sense, NMOS side 1/4"),
+        nmos("MSN", "SN", "VN", "VSS", "50u", "0.5u", 4, "half of MN1, K falls once VN follows"),
         pmos("MKR", "K", "ENA", "VDD", "0.5u", "0.5u", 1, "K high while disabled"),
         cmim("CK", "K", "VDD", "3u", "3u", "K follows a supply ramp"),
         pmos("MNA1", "KB", "K", "VDD", "0.5u", "0.5u", 1, "NAND of K and ENA"),
@@ -170,11 +170,33 @@ START_UP = {
         nmos("MNA4", "NA", "ENA", "VSS", "0.5u", "0.5u", 1),
         nmos("MIKN", "KI", "KB", "VSS", "0.5u", "0.5u", 1),
         pmos("MIKP", "KI", "KB", "VDD", "0.5u", "0.5u", 1),
-        nmos("MKP", "VP", "KI", "VSS", "0.5u", "100u", 1, "kick currents set by length"),
-        nmos("MKCP", "VCP", "KI", "VSS", "0.5u", "20u", 1),
-        pmos("MKN", "VN", "KB", "VDD", "0.5u", "30u", 1),
-        pmos("MKCN", "VCN", "KB", "VDD", "0.5u", "10u", 1),
-        pmos("MKNO", "VNO", "KB", "VDD", "0.5u", "150u", 1),
+        # kick reference, draws current only while KI is high
+        nmos("MRL", "RP", "KI", "VSS", "0.5u", "60u", 1, "kick reference, 1.0 to 2.6 uA"),
+        pmos("MRPD", "RP", "RP", "VDD", "0.5u", "2u", 1, "shares set by m, same unit everywhere", m=16),
+        pmos("MRPU", "RP", "KI", "VDD", "0.5u", "0.5u", 1, "reference off when idle"),
+        pmos("MRM2", "RB", "RP", "VDD", "0.5u", "2u", 1, m=16),
+        nmos("MRD", "RB", "RB", "VSS", "0.5u", "2u", 1, m=16),
+        nmos("MRBO", "RB", "KB", "VSS", "0.5u", "0.5u", 1),
+        # VP kick, stops at a replica of MP2 below the final current
+        nmos("MRM1", "GP", "RB", "VSS", "0.5u", "3u", 1, "sets the VP floor"),
+        pmos("MRP1", "R1P", "R1P", "VDD", "29u", "1u", 1, "replica of MP2, same L"),
+        pmos("MRP2", "GP", "GP", "R1P", "1u", "1u", 1),
+        pmos("MKP", "PKA", "GP", "VP", "3u", "1u", 1, "follower, small gate keeps GP fast"),
+        nmos("MKPL", "PKA", "RB", "VSS", "20u", "2u", 1, "about 2.5x the reference"),
+        # VN kick, its floor fed from a copy of VP so VN cannot run ahead of VP
+        pmos("MVC", "VCS", "VP", "VDD", "22.5u", "1u", 1, "quarter copy of MP1"),
+        pmos("MVCS", "GN", "KB", "VCS", "1u", "0.5u", 1),
+        pmos("MRPM", "GN", "RP", "VDD", "0.5u", "30u", 1, "small head start for VN"),
+        nmos("MRN2", "GN", "GN", "R1N", "1u", "0.5u", 1),
+        nmos("MRN1", "R1N", "R1N", "VSS", "18u", "0.5u", 1, "sets the VN level against the PMOS copy"),
+        nmos("MKN", "NKA", "GN", "VN", "4u", "0.5u", 1, "follower onto VN"),
+        pmos("MKNL", "NKA", "RP", "VDD", "40u", "2u", 1, "drives VN and VNO together"),
+        # cascode gate kicks: switch at the node, limiter behind it, so no large gate couples the edges
+        nmos("MKCP", "VCP", "KI", "CPL", "0.5u", "0.5u", 1),
+        nmos("MKCPL", "CPL", "RB", "VSS", "16u", "2u", 1, "2x reference, PMOS cascodes on at 2.2 V"),
+        pmos("MKCN", "VCN", "KB", "CNL", "0.5u", "0.5u", 1),
+        pmos("MKCNL", "CNL", "RP", "VDD", "16u", "2u", 1, "2x reference, more overdrives VCN at 3.3 V"),
+        nmos("MKNO", "VNO", "KI", "VN", "1u", "0.5u", 1, "sink gate tied to VN while kicking"),
     ],
 }
 
