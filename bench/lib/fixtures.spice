@@ -3,7 +3,9 @@
 * SOURCE LOAD
 * input of a cascoded sg13_hv NMOS mirror; an integrating servo (1 us) moves its
 * far rail so that the pin sits 0.7 V below the IP supply. The bulks follow the
-* sources, as if the mirror sat on its own rail at VSS.
+* sources, as if the mirror sat on its own rail at VSS. The servo is clamped to
+* 0.8 to 2.5 V of stack voltage, because with no output current it would wind
+* up and then hold the pin at the supply for microseconds after start-up.
 .subckt source_load PIN SUPPLY
 vmeter PIN top 0
 xcascode top top mid mid sg13_hv_nmos w=10u l=1u ng=1 m=1
@@ -12,11 +14,12 @@ btarget target 0 v=v(SUPPLY)-0.7
 gservo 0 control target PIN 1u
 cservo control 0 1p
 rservo control 0 1g
+bclamp 0 control i=1e-4*(min(max(v(control), v(target)-2.5), v(target)-0.8)-v(control))
 eservo rail 0 control 0 1
 .ends source_load
 
 * SINK LOAD
-* input of a cascoded sg13_hv PMOS mirror, pin held at 0.7 V
+* input of a cascoded sg13_hv PMOS mirror, pin held at 0.7 V, servo clamped as above
 .subckt sink_load PIN
 vmeter top PIN 0
 xcascode top top mid mid sg13_hv_pmos w=20u l=1u ng=1 m=1
@@ -25,6 +28,7 @@ vtarget target 0 0.7
 gservo 0 control target PIN 1u
 cservo control 0 1p
 rservo control 0 1g
+bclamp 0 control i=1e-4*(min(max(v(control), v(target)+0.8), v(target)+2.5)-v(control))
 eservo rail 0 control 0 1
 .ends sink_load
 

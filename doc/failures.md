@@ -41,3 +41,7 @@ Fix: every bench starts its transient with uic from all nodes at 0 V, which is t
 ## Supply steps coupled through the output cascodes
 The 200 mV step from 3.3 V gave 10.5% overshoot on the 500 nA range at tt. The source pins do not follow a 100 ns supply edge (the load servo settles in about 1 us), so the drain junction of the 45 um source cascode to its VDD well carried about 50 nA, and the 45 um PMOS cascode above VNO coupled the step onto the sink reference.
 Fix: source cascodes of 20u/0.5u and a sink reference cascode of 10u/0.5u, both with the drain in the middle of two fingers, and MNC2 at 16u/1u. The same steps now give 6.1% (tt), 8.2% (ss_cold) and 4.2% (ff_hot). The smaller cascodes moved the typical currents by 1.5%, so the resistor unit went from 14.8 um to 14.5 um.
+
+## Load servo wind-up hid the start-up
+At ss_cold the source outputs stayed near zero for 1.5 us after the start-up kick had ended. While the IP was off, the integrating servo of each load had wound its far rail up to 2.5 V, so the first output current lifted the pin to the supply and the output sat in triode until the servo had slewed back.
+Fix: the servo is clamped to a stack voltage of 0.8 to 2.5 V. settle_hi at ss_cold went from 5.65 us to 4.17 us with the circuit unchanged.
