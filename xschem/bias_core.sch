@@ -310,18 +310,18 @@ C {lab_pin.sym} 940 2310 0 1 {name=l121 lab=VSS}
 N 940 2240 1060 2240 {lab=VSS}
 C {lab_pin.sym} 1060 2240 0 1 {name=l122 lab=VSS}
 T {Ron < 1% of 11.6 kOhm at ss cold} 880 2330 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1380 2240 0 0 {name=CP model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1380 2240 0 0 {name=CP model=cap_cmim w=34u l=34u m=1 spiceprefix=X}
 N 1380 2210 1380 2170 {lab=VP}
 C {lab_pin.sym} 1380 2170 0 1 {name=l123 lab=VP}
 N 1380 2270 1380 2310 {lab=VDD}
 C {lab_pin.sym} 1380 2310 0 1 {name=l124 lab=VDD}
-T {150x the cross-rail load, VDD on the bottom plate} 1340 2330 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1840 2240 0 0 {name=CN model=cap_cmim w=53u l=53u m=1 spiceprefix=X}
+T {EN settling against step overshoot, VDD on the bottom plate} 1340 2330 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 1840 2240 0 0 {name=CN model=cap_cmim w=44u l=44u m=1 spiceprefix=X}
 N 1840 2210 1840 2170 {lab=VN}
 C {lab_pin.sym} 1840 2170 0 1 {name=l125 lab=VN}
 N 1840 2270 1840 2310 {lab=VSS}
 C {lab_pin.sym} 1840 2310 0 1 {name=l126 lab=VSS}
-T {150x Cc and the MPC1 drain, VSS on the bottom plate} 1800 2330 0 0 0.2 0.2 {layer=8}
+T {EN settling against step overshoot, VSS on the bottom plate} 1800 2330 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 2300 2240 0 0 {name=CC model=cap_cmim w=2.8u l=2.8u m=1 spiceprefix=X}
 N 2300 2210 2300 2170 {lab=VP}
 C {lab_pin.sym} 2300 2170 0 1 {name=l127 lab=VP}

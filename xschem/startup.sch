@@ -307,7 +307,7 @@ N 20 1630 20 1670 {lab=CPL}
 C {lab_pin.sym} 20 1670 0 1 {name=l121 lab=CPL}
 N 20 1600 140 1600 {lab=VSS}
 C {lab_pin.sym} 140 1600 0 1 {name=l122 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 1600 0 0 {name=MKCPL l=2u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 1600 0 0 {name=MKCPL l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 480 1570 480 1530 {lab=CPL}
 C {lab_pin.sym} 480 1530 0 1 {name=l123 lab=CPL}
 N 440 1600 400 1600 {lab=RB}
@@ -316,7 +316,7 @@ N 480 1630 480 1670 {lab=VSS}
 C {lab_pin.sym} 480 1670 0 1 {name=l125 lab=VSS}
 N 480 1600 600 1600 {lab=VSS}
 C {lab_pin.sym} 600 1600 0 1 {name=l126 lab=VSS}
-T {2x reference, PMOS cascodes on at 2.2 V} 420 1690 0 0 0.2 0.2 {layer=8}
+T {1x reference, PMOS cascodes on at 2.2 V} 420 1690 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 920 1600 0 0 {name=MKCN l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 940 1630 940 1670 {lab=VCN}
 C {lab_pin.sym} 940 1670 0 1 {name=l127 lab=VCN}
@@ -326,7 +326,7 @@ N 940 1570 940 1530 {lab=CNL}
 C {lab_pin.sym} 940 1530 0 1 {name=l129 lab=CNL}
 N 940 1600 1060 1600 {lab=VDD}
 C {lab_pin.sym} 1060 1600 0 1 {name=l130 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1380 1600 0 0 {name=MKCNL l=2u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 1600 0 0 {name=MKCNL l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1400 1630 1400 1670 {lab=CNL}
 C {lab_pin.sym} 1400 1670 0 1 {name=l131 lab=CNL}
 N 1360 1600 1320 1600 {lab=RP}
@@ -335,7 +335,7 @@ N 1400 1570 1400 1530 {lab=VDD}
 C {lab_pin.sym} 1400 1530 0 1 {name=l133 lab=VDD}
 N 1400 1600 1520 1600 {lab=VDD}
 C {lab_pin.sym} 1520 1600 0 1 {name=l134 lab=VDD}
-T {2x reference, more overdrives VCN at 3.3 V} 1340 1690 0 0 0.2 0.2 {layer=8}
+T {1x reference, more overdrives VCN at 3.3 V} 1340 1690 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1840 1600 0 0 {name=MKNO l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1860 1570 1860 1530 {lab=VNO}
 C {lab_pin.sym} 1860 1530 0 1 {name=l135 lab=VNO}

@@ -45,3 +45,24 @@ Fix: source cascodes of 20u/0.5u and a sink reference cascode of 10u/0.5u, both 
 ## Load servo wind-up hid the start-up
 At ss_cold the source outputs stayed near zero for 1.5 us after the start-up kick had ended. While the IP was off, the integrating servo of each load had wound its far rail up to 2.5 V, so the first output current lifted the pin to the supply and the output sat in triode until the servo had slewed back.
 Fix: the servo is clamped to a stack voltage of 0.8 to 2.5 V. settle_hi at ss_cold went from 5.65 us to 4.17 us with the circuit unchanged.
+
+## Start-up rework: kicks that stop short of the final current
+The first start-up used long devices (L of 30 to 150 um) with their gates on KI and KB as current-limited kicks. The following were met while reworking it, in the order found.
+- Kick edges coupled through the large gate area of the long kick devices into VP and VN, which gave 60 to 110% source overshoot at the end of the kick. Fix: a short switch sits at each node and the current limit is set behind it by a mirror whose gate is not on the node.
+- VP kept being pulled until the NMOS side caught up, and K fell 0.3 to 1 us late, so the outputs copied the kick (75% at ff_hot). Fix: the VP pull is a follower that stops at a replica of MP2 run below the final current at every corner.
+- With its own floor, VN could land before VP moved, K then ended the kick, and the loop sat at a few nA for more than 30 us at tt. Fix: the VN floor is fed from a copy of VP, so VN cannot run ahead of the PMOS side.
+- At ss_cold VP was pulled but the PMOS cascodes stayed off until VCP came down into its capacitor. Fix: the VCP kick mirror is sized for 2.2 V.
+- A netlist slip named the VN kick node NA, the NAND's inner node, which sent the kick to VSS. Fix: renamed NKA.
+- The cascode gates are over-driven during the kick and leave charge on the cascode sources, so the outputs dip by 30 to 40% after release and then recover at loop speed. This is only partly fixed, by the cascode kick sizes.
+
+## EN settling on the 500 nA range at ss_cold (open)
+After the rework, settling to 1% after EN on the 500 nA range took 7.7 us (tt), 11.1 us (ss_cold) and 6.6 us (ff_hot) against 5 us. The kick reference is a long NMOS with its gate at the supply, so at 2.2 V and -40 C it is weak: the kick takes about 2.8 us and lands at 0.6 of the final current, and the loop then closes with a time constant near 1 us at 360 nA. Attempts, each run through the stability and startup benches at all three corners:
+1. Length sweep of the original kicks: either 300 to 550% overshoot or more than 20 us to 5% at ss_cold.
+2. Replica-clamped VP and VN kicks with fixed floors: no overshoot, but the near-lock described above.
+3. The delivered VP floor with VN following VP, and a 76-point random search of its sizes: best 6.6 / 9.9 / 5.9 us.
+4. CP 28u, CN 38u and PMOS cascodes of 15 um: overshoot after EN of 12% and 28% after the disabled range change at ss_cold.
+5. Loop at twice the output current with 2:1 output copies: 8.8 us at ss_cold, and the 500 nA supply current rose to 2.95 uA against 3 uA.
+6. Cascode-gate caps CVCN and CVCP of 20 um: start-up at tt went to 10.3 us.
+7. Cascode bias copies at half the loop current instead of a quarter, CVCN 24u, CVCP 28u, cascode kick mirrors halved, CP 34u and CN 44u: 4.31 us (tt), 7.03 us (ss_cold), 3.85 us (ff_hot). This is the present design.
+8. On top of 7, CP 28u and CN 38u: 6.3 us at ss_cold with 21% overshoot. A stronger kick reference (MRL 40 um): 6.2 us with 23% overshoot. A stronger reference with the floors scaled back: 8.0 us.
+The row stays open at 7.03 us. Landing closer to the final current at ss_cold needs a kick reference that does not follow the supply.
