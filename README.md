@@ -21,30 +21,42 @@ Giebel-Bias is a self-biased master bias current generator for the analog periph
 
 ## Results
 
-Figures from one whole `signoff run signoff/giebel_bias.toml` on the schematic (first cut). Every figure is from the schematic; nothing is drawn or extracted yet. Corners: tt is typical, 3.3 V, 27 C; ss_cold is slow, 2.2 V, -40 C with wcs resistors and caps; ff_hot is fast, 3.6 V, 125 C with bcs resistors and caps.
+Figures from one whole `signoff run signoff/giebel_bias.toml` on the schematic. Nothing is drawn or extracted yet, so the rows that the specification marks extracted are shown on the schematic. Corners: tt is typical, 3.3 V, 27 C; ss_cold is slow, 2.2 V, -40 C with wcs resistors and caps; ff_hot is fast, 3.6 V, 125 C with bcs resistors and caps.
 
-| Row | Limit | Figure | Bench, corner | Status |
+| Row | Limit | Figure (worst) | Bench, corner | Status |
 |---|---|---|---|---|
-| Output current, 500 nA range, typical | 475 to 525 nA | 499.5 to 500.3 nA | accuracy, tt | met |
-| Output current, 5 uA range, typical | 4.75 to 5.25 uA | 4.942 to 4.945 uA | accuracy, tt | met |
-| Output current, 500 nA range, corners | 250 to 1000 nA | 360.3 to 724.3 nA | accuracy, ss_cold and ff_hot | met |
-| Output current, 5 uA range, corners | 2.5 to 10 uA | 3.573 to 7.487 uA | accuracy, ss_cold and ff_hot | met |
-| Line sensitivity, 500 nA range | below 2 %/V | 1.14 %/V | line, ff_hot | met |
-| Line sensitivity, 5 uA range | below 2 %/V | 0.40 %/V | line, ss_cold | met |
-| Start-up to 5%, 500 nA range | 10 us | 11.5 us | startup, ss_cold | open |
-| Start-up to 5%, 5 uA range | 10 us | 7.1 us | startup, ss_cold | met |
-| Overshoot, 500 nA range | below 10% | 75% | stability, ff_hot (after EN) | open |
-| Overshoot, 5 uA range | below 10% | 4.8% | stability, ss_cold | met |
-| Settling to 1%, 500 nA range | 5 us | 11.9 us | stability, ss_cold (after EN) | open |
-| Settling to 1%, 5 uA range | 5 us | 7.5 us | stability, ss_cold (after EN) | open |
-| Output mismatch sigma, sources and sinks, 500 nA | below 3% | 1.74%, 1.65% | mismatch, tt, 30 samples | met |
-| Output mismatch sigma, sources and sinks, 5 uA | below 3% | 1.45%, 1.33% | mismatch, tt, 30 samples | met |
-| Supply current less outputs, 500 nA range | below 3 uA | 1.82 uA | supply, tt | met |
-| Supply current less outputs, 5 uA range | below 30 uA | 17.98 uA | supply, tt | met |
-| Power-down current | below 200 nA | 11.5 nA | supply, ff_hot | met |
+| Output current, 500 nA range, typical | 475 to 525 nA | 498.0 to 502.2 nA | accuracy, tt | met |
+| Output current, 5 uA range, typical | 4.75 to 5.25 uA | 4.986 to 4.999 uA | accuracy, tt | met |
+| Output current, 500 nA range, corners | 250 to 1000 nA | 359.4 to 725.1 nA | accuracy, ss_cold and ff_hot | met |
+| Output current, 5 uA range, corners | 2.5 to 10 uA | 3.602 to 7.541 uA | accuracy, ss_cold and ff_hot | met |
+| Line sensitivity, 500 nA range | below 2 %/V | 1.45 %/V | line, ff_hot | met |
+| Line sensitivity, 5 uA range | below 2 %/V | 0.46 %/V | line, ss_cold | met |
+| Start-up to 5%, 500 nA range | 10 us | 6.26 us | startup, ss_cold | met |
+| Start-up to 5%, 5 uA range | 10 us | 3.83 us | startup, ss_cold | met |
+| Overshoot, 500 nA range | below 10% | 6.2% | stability, ss_cold (supply step) | met |
+| Overshoot, 5 uA range | below 10% | 5.2% | stability, ss_cold | met |
+| Settling to 1%, 500 nA range | 5 us | 7.03 us (tt 4.31 us, ff_hot 3.85 us) | stability, ss_cold (after EN) | open |
+| Settling to 1%, 5 uA range | 5 us | 4.08 us | stability, ss_cold (after EN) | met |
+| Output mismatch sigma, sources and sinks, 500 nA | below 3% | 1.89%, 1.75% | mismatch, tt, 30 samples | met |
+| Output mismatch sigma, sources and sinks, 5 uA | below 3% | 1.21%, 1.39% | mismatch, tt, 30 samples | met |
+| Supply current less outputs, 500 nA range | below 3 uA | 2.08 uA | supply, tt | met |
+| Supply current less outputs, 5 uA range | below 30 uA | 20.64 uA | supply, tt | met |
+| Power-down current | below 200 nA | 10.5 nA | supply, ff_hot | met |
 | Model against transistors | below 3% | not built | | open |
 
 Every open row stands in signoff/pending with its reason.
+
+## Design
+
+The loop is the one of the plan. MN1 and the eight MN2 units are 100u/0.5u each, the PMOS mirror and every output copy is a 90u/1u unit, and the resistor is 29 rppd units of 1u by 14.5u with the 5 uA tap under unit 3. The cascode gates VCN and VCP come from half-size copies of the loop current into self-cascode diodes. Their headroom grows with current, so MNC1 and MPC2, which sit on the diode sides of the loop, may leave saturation at the hot corner. That costs nothing, because VN and VP are set by MN1 and MP2.
+
+The start-up is a NAND of EN and a sense node K. K sits between a PMOS copy of the loop on VP and VCP and a larger NMOS copy on VN and VCN, so it falls only when every bias node is alive. While K is high, a reference current that exists only during the kick drives five kicks:
+- VP is pulled by a follower that stops at a replica of MP2 run below the final current.
+- VN is lifted by a follower whose floor is fed from a copy of VP, so VN cannot run ahead of the PMOS side.
+- VCP and VCN are moved by switched mirrors, and VNO is tied to VN.
+The loop then finishes from below, so no output copies the kick.
+
+Each output pin drives the next stage in the benches: the input of a cascoded sg13_hv mirror whose far rail a clamped servo moves so that the pin sits 0.7 V from the output's own rail.
 
 ## Pins
 
