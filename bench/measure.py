@@ -99,17 +99,22 @@ def overshoot(time, values, event, end, before, final):
 
 # EVENTS
 def parse_event(text):
-    """NAME:GROUP:EVENT_S:END_S[:extra]; an extra event prints under a name of its own."""
+    """NAME:GROUP:EVENT_S:END_S[:extra|:also].
+
+    An extra event prints under a name of its own only, an 'also' event under the
+    binding name and under its own name.
+    """
     fields = text.split(":")
-    if len(fields) not in (4, 5) or (len(fields) == 5 and fields[4] != "extra"):
-        raise BenchDataError(f"event {text!r} is not NAME:GROUP:EVENT:END[:extra]")
+    if len(fields) not in (4, 5) or (len(fields) == 5 and fields[4] not in ("extra", "also")):
+        raise BenchDataError(f"event {text!r} is not NAME:GROUP:EVENT:END[:extra|:also]")
     try:
         event, end = float(fields[2]), float(fields[3])
     except ValueError:
         raise BenchDataError(f"event {text!r} has no times") from None
     if end <= event:
         raise BenchDataError(f"event {text!r} ends before it starts")
-    return {"name": fields[0], "group": fields[1], "event": event, "end": end, "extra": len(fields) == 5}
+    kind = fields[4] if len(fields) == 5 else "binding"
+    return {"name": fields[0], "group": fields[1], "event": event, "end": end, "kind": kind}
 
 
 def event_figures(time, columns, event, range_name, settle_tail=1e-6):
@@ -137,9 +142,10 @@ def locked(finals, reference, range_name):
     return False
 
 
-def figure_name(base, range_name, event):
+def figure_names(base, range_name, event):
     name = f"{base}_{RANGE_SUFFIX[range_name]}"
-    return f"{name}_{event['name']}" if event["extra"] else name
+    own = f"{name}_{event['name']}"
+    return {"binding": [name], "extra": [own], "also": [name, own]}[event["kind"]]
 
 
 # COMMANDS
@@ -167,7 +173,8 @@ def command_startup(args):
             if locked(finals, reference, range_name):
                 print(f"locked_{RANGE_SUFFIX[range_name]}_{event['name']} = 1")
                 t5 = LOCK_TIME_US
-            print(f"{figure_name('t', range_name, event)} = {t5:.4g}")
+            for name in figure_names("t", range_name, event):
+                print(f"{name} = {t5:.4g}")
 
 
 def command_stability(args):
@@ -178,8 +185,10 @@ def command_stability(args):
             if not any(name.startswith(f"{event['group']}_{range_name}_") for name in columns):
                 continue
             worst, _ = event_figures(time, columns, event, range_name)
-            print(f"{figure_name('overshoot', range_name, event)} = {worst['overshoot']:.4g}")
-            print(f"{figure_name('settle', range_name, event)} = {worst['t1'] * 1e6:.4g}")
+            for name in figure_names("overshoot", range_name, event):
+                print(f"{name} = {worst['overshoot']:.4g}")
+            for name in figure_names("settle", range_name, event):
+                print(f"{name} = {worst['t1'] * 1e6:.4g}")
 
 
 def command_mismatch(args):

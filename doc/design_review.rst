@@ -61,7 +61,7 @@ The plan was reviewed before design by reviewers who had no part in it and who w
      - 5 uA range running, EN low, RANGE low, EN high: VNO is not clamped, keeps its 5 uA level and the sinks overshoot.
      - serious
      - out_snk clamps VNO to VSS from ENB.
-     - stability bench, event disabled_range_change, judged with the binding EN rows on every output.
+     - stability bench, event disabled_range_change on every output: judged with the binding EN rows and by the project's own row disabled_range_change (overshoot below 10%), every corner.
    * - R2-2
      - The start-up does not kick VNO, so the sinks settle late while a source output can pass.
      - serious

@@ -109,6 +109,13 @@ def test_worst_output_in_either_order(tmp_path):
         assert worst["t1"] == pytest.approx(2e-6 * math.log(100), abs=5e-8)
 
 
+def test_event_kinds_name_their_figures():
+    assert measure.figure_names("overshoot", "low", measure.parse_event("enable:dut:1e-6:2e-6")) == ["overshoot_lo"]
+    assert measure.figure_names("settle", "high", measure.parse_event("up:dut:1e-6:2e-6:extra")) == ["settle_hi_up"]
+    assert measure.figure_names("overshoot", "low", measure.parse_event("seq:dut:1e-6:2e-6:also")) == \
+        ["overshoot_lo", "overshoot_lo_seq"]
+
+
 def test_event_text_must_parse():
     for text in ["enable:dut:1e-6", "enable:dut:x:2e-6", "enable:dut:2e-6:1e-6", "enable:dut:1e-6:2e-6:binding"]:
         with pytest.raises(measure.BenchDataError):
