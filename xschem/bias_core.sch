@@ -159,7 +159,7 @@ N 1380 610 1380 570 {lab=VS}
 C {lab_pin.sym} 1380 570 0 1 {name=l61 lab=VS}
 N 1380 670 1380 710 {lab=R1}
 C {lab_pin.sym} 1380 710 0 1 {name=l62 lab=R1}
-T {unit 3.9 kOhm, 5 uA range uses units 1-3} 1340 730 0 0 0.2 0.2 {layer=8}
+T {unit 3.8 kOhm, 5 uA range uses units 1-3} 1340 730 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 1840 640 0 0 {name=R2 w=1u l=14.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1840 610 1840 570 {lab=R1}
 C {lab_pin.sym} 1840 570 0 1 {name=l63 lab=R1}
@@ -309,7 +309,7 @@ N 940 2270 940 2310 {lab=VSS}
 C {lab_pin.sym} 940 2310 0 1 {name=l121 lab=VSS}
 N 940 2240 1060 2240 {lab=VSS}
 C {lab_pin.sym} 1060 2240 0 1 {name=l122 lab=VSS}
-T {Ron < 1% of 11.6 kOhm at ss cold} 880 2330 0 0 0.2 0.2 {layer=8}
+T {Ron 43 Ohm at ss cold, 0.4% of the 5 uA resistor} 880 2330 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 1380 2240 0 0 {name=CP model=cap_cmim w=34u l=34u m=1 spiceprefix=X}
 N 1380 2210 1380 2170 {lab=VP}
 C {lab_pin.sym} 1380 2170 0 1 {name=l123 lab=VP}

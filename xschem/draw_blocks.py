@@ -57,7 +57,7 @@ resistor_string = []
 for k in range(1, RESISTOR_UNITS + 1):
     top = "VS" if k == 1 else ("TAP" if k == RESISTOR_TAP + 1 else f"R{k - 1}")
     bottom = "TAP" if k == RESISTOR_TAP else ("VSS" if k == RESISTOR_UNITS else f"R{k}")
-    note = "unit 3.9 kOhm, 5 uA range uses units 1-3" if k == 1 else ""
+    note = "unit 3.8 kOhm, 5 uA range uses units 1-3" if k == 1 else ""
     resistor_string.append(rppd(f"R{k}", top, bottom, "1u", RESISTOR_UNIT_L, note))
 
 pair_units = [nmos(f"MN2{chr(ord('A') + k)}", "D2N", "VN", "VS", "100u", "0.5u", 10,
@@ -75,7 +75,7 @@ BIAS_CORE = {
         nmos("MN1", "D1N", "VN", "VSS", "100u", "0.5u", 10, "pair unit, diode through MNC1"),
         *pair_units,
         *resistor_string,
-        nmos("MSW", "TAP", "RSEL", "VSS", "40u", "0.5u", 4, "Ron < 1% of 11.6 kOhm at ss cold"),
+        nmos("MSW", "TAP", "RSEL", "VSS", "40u", "0.5u", 4, "Ron 43 Ohm at ss cold, 0.4% of the 5 uA resistor"),
         cmim("CP", "VP", "VDD", "34u", "34u", "EN settling against step overshoot, VDD on the bottom plate"),
         cmim("CN", "VN", "VSS", "44u", "44u", "EN settling against step overshoot, VSS on the bottom plate"),
         cmim("CC", "VP", "VN", "2.8u", "2.8u", "12 fF, VN on the bottom plate"),
