@@ -181,9 +181,10 @@ def command_stability(args):
     time, columns = load(args.data)
     for text in args.event:
         event = parse_event(text)
-        for range_name in ("low", "high"):
-            if not any(name.startswith(f"{event['group']}_{range_name}_") for name in columns):
-                continue
+        ranges = [r for r in ("low", "high") if any(n.startswith(f"{event['group']}_{r}_") for n in columns)]
+        if not ranges:
+            raise BenchDataError(f"no column {event['group']}_*")
+        for range_name in ranges:
             worst, _ = event_figures(time, columns, event, range_name)
             for name in figure_names("overshoot", range_name, event):
                 print(f"{name} = {worst['overshoot']:.4g}")

@@ -35,6 +35,13 @@ def test_bad_data_fails_the_command():
     assert measure.main(["mismatch", "--window", "0", "1e-6", "--data", str(CASES / "garbled.dat")]) == 1
 
 
+def test_stability_event_without_columns_fails(tmp_path):
+    time, values = first_order(500e-9, 1e-6, 1e-6)
+    write_columns(tmp_path / "c.dat", time, {"main_low_src0": values})
+    assert measure.main(["stability", "--data", str(tmp_path / "c.dat"), "--event", "enable:main:1e-6:19e-6"]) == 0
+    assert measure.main(["stability", "--data", str(tmp_path / "c.dat"), "--event", "enable:other:1e-6:19e-6"]) == 1
+
+
 def test_missing_column_fails(tmp_path):
     time, values = first_order(500e-9, 1e-6, 1e-6)
     write_columns(tmp_path / "c.dat", time, {"dut_low_src0": values})
