@@ -68,3 +68,4 @@ After the rework, settling to 1% after EN on the 500 nA range took 7.7 us (tt), 
 The row stays open at 7.03 us. Landing closer to the final current at ss_cold needs a kick reference that does not follow the supply.
 9. On top of 7, kick mirrors on VP and VN 1.5 times stronger: 7.15 us. A VCP kick twice as strong: 7.12 us. Node waveforms at ss_cold show why: the VP floor (GP) is set by the MP2 replica running at the floor current density, so it slews down in about 1.3 us whatever the kick strength, and VCP needs about 2 us to come down.
 10. On top of 7, CP 28u and CN 38u with the VP and VN floors lowered by a third, so that a faster loop would start lower and still not overshoot: 8.46 us at ss_cold.
+11. On top of 7, both cascode kick mirrors halved (4 um): 5.9 us at ss_cold and 3.5 us at tt, but the cascodes then come up after VP and VN and the loop overshoots by 42% (5 uA range) and 155% (disabled range change) at ss_cold. The VCN kick mirror alone at 5 um: 6.84 us at ss_cold with 9.1% overshoot at tt, too close to the 10% row to keep.
