@@ -48,7 +48,7 @@ Every open row stands in signoff/pending with its reason.
 
 ## Design
 
-The loop is the one of the plan. MN1 and the eight MN2 units are 100u/0.5u each, the PMOS mirror and every PMOS copy of VP is a 90u/1u unit, every sink is an 80u/2.8u unit, and the resistor is 29 rppd units of 1u by 14.5u with the 5 uA tap under unit 3. The cascode gates VCN and VCP come from half-size copies of the loop current into self-cascode diodes. Their headroom grows with current, so MNC1 and MPC2, which sit on the diode sides of the loop, may leave saturation at the hot corner. That costs nothing, because VN and VP are set by MN1 and MP2.
+MN1 and the eight MN2 units are 100u/0.5u each, the PMOS mirror and every PMOS copy of VP is a 90u/1u unit, every sink is an 80u/2.8u unit, and the resistor is 29 rppd units of 1u by 14.5u with the 5 uA tap under unit 3. The cascode gates VCN and VCP come from half-size copies of the loop current into self-cascode diodes. Their headroom grows with current, so MNC1 and MPC2, which sit on the diode sides of the loop, may leave saturation at the hot corner. That costs nothing, because VN and VP are set by MN1 and MP2.
 
 The start-up is a NAND of EN and a sense node K. K sits between a PMOS copy of the loop on VP and VCP and a larger NMOS copy on VN and VCN, so it falls only when every bias node is alive. While K is high, a reference current that exists only during the kick drives five kicks:
 - VP is pulled by a follower that stops at a replica of MP2 run below the final current.
