@@ -1,9 +1,13 @@
 import pathlib
+import sys
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-BLOCKS = ["bias_core", "casc_bias", "startup", "control", "out_src", "out_snk"]
+sys.path.insert(0, str(ROOT / "xschem"))
+import draw_blocks  # noqa: E402
+
+BLOCKS = list(draw_blocks.BLOCKS)
 KIT_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim", "cparasitic"}
 
 
