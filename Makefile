@@ -2,7 +2,7 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-BLOCKS := bias_core casc_bias startup control out_src out_snk
+BLOCKS := bias_core casc_bias startup kick_ref control out_src out_snk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := build/xschem-home
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
@@ -11,7 +11,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= accuracy
 
-.PHONY: all netlist schematics retype sim test unit signoff clean
+.PHONY: all netlist schematics retype sim test unit signoff crossings startup-mismatch clean
 
 all: netlist
 	signoff sim $(CONFIG) accuracy --corner tt
@@ -42,8 +42,16 @@ signoff: netlist retype
 	@echo '--- open items (signoff/pending)'
 	@cat signoff/pending
 	signoff run $(CONFIG)
+	signoff run signoff/bias_core.toml
 
 test: netlist unit signoff
+
+# longer sweeps, outside CI; each writes its record into runs/
+crossings: netlist
+	sweeps/sweep.sh runs/crossings.md "Crossings" 0 "accuracy startup stability" "ss_cold_3v6 ff_hot_2v2 ss_cold_bcs ff_hot_wcs"
+
+startup-mismatch: netlist
+	sweeps/sweep.sh runs/startup-mismatch.md "Start-up under mismatch" 30 "startup stability" "ss_cold ss_cold_3v6"
 
 clean:
 	rm -rf build

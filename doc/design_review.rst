@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it and who worked concrete failing cases through it by hand. A second review of the plan added three cases, marked R2 below. The table keeps each case, what changed, and the bench that shows it. Bench figures are from one whole signoff run of signoff/giebel_bias.toml on the schematic.
+The plan was reviewed before design by reviewers who had no part in it and who worked concrete failing cases through it by hand. A second review of the plan added three cases, marked R2 below. The start-up was then redesigned after runs at the crossings, and a review of that change added four cases, marked S, and the crossing cases themselves, marked C. The table keeps each case, what changed, and the bench that shows it. Bench figures are from one whole signoff run of signoff/giebel_bias.toml on the schematic unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -15,18 +15,18 @@ The plan was reviewed before design by reviewers who had no part in it and who w
    * - 1
      - EN rise or supply ramp with the clamps leaving VCN at 0 V. A kick on VN alone cannot start the loop through dead NMOS cascodes, so the loop locks at zero current.
      - serious
-     - The start-up moves VN, VCN, VP, VCP and VNO together, and its sense node K sits on a fully cascoded copy of the loop (PMOS copy on VP and VCP against a larger NMOS copy on VN and VCN), so K cannot fall while a cascode gate is dead. The VN floor is fed from a copy of VP, so VN cannot land first and end the kick early.
+     - The start-up moves VP, VN, VNO, VCP and VCN together, and it ends only when cascoded copies of VP (through VCP), VN and VNO (through VCN) have each passed 0.8 of the final current, so it cannot let go while a cascode gate is dead.
      - startup bench, 1 us ramp, 1 ms ramp and EN, every corner, both ranges. An event whose outputs end away from the 1 us ramp's settled current, or whose reference lies outside 0.5 to 2 times typical, prints 1000 us and fails.
    * - 2
      - Sinks copied from MN1 on VN carry the start-up kick, about 5 uA on the 500 nA range.
      - serious
-     - The sinks have their own reference diode MNR fed from VP, so no output hangs on VN. The VP kick is a follower that stops at a replica of MP2 run below the final current, so the loop finishes from below. Length-limited kicks, tried first, gave 75% at ff_hot.
-     - stability bench, overshoot after EN, every corner, both ranges: at most 0.2% on the 500 nA range and 5.2% on the 5 uA range.
+     - The sinks have their own reference diode MNR fed from VP, so no output hangs on VN. The kicks stop at a tenth of the final current, and the landing is a floor on MN1 at 0.94 of it, so the loop finishes from below.
+     - stability bench, overshoot after EN, every corner, both ranges.
    * - 3
      - EN to 1% on the 500 nA range at ss_cold takes 6.8 to 8.6 us with a kick on VN only and 8 to 10 pF on VN.
      - serious
      - The kick pulls VP directly, the pair unit is 50 um\ :sup:`2`, CP is 1.7 pF and CN 2.9 pF, and the cascode bias runs at half the loop current so that VCN and VCP settle with the loop. The plan's fallback, a loop at twice the output current, gave 8.8 us with 2.95 uA of supply current against 3 uA and was not kept.
-     - stability bench, settle_lo: 4.31 us at tt and 3.85 us at ff_hot, open at 7.03 us at ss_cold (listed in signoff/pending, attempts in doc/failures.md).
+     - stability bench, settle_lo at every corner. It stayed open at 7.03 us at ss_cold with the first start-up (eleven attempts in doc/failures.md) and is met with the second start-up and CP 28u, CN 34u.
    * - 4
      - Cc of 30 to 50 fF, with a rail-to-cross-rail rule met by growing CP and CN, pushes 1% settling after a step to 7 to 8 us.
      - serious
@@ -55,8 +55,8 @@ The plan was reviewed before design by reviewers who had no part in it and who w
    * - 9
      - A sense that scales with the range cannot be held to 100 nA on the 5 uA range.
      - minor
-     - The sense draws I/8 after release (the PMOS side of K) and its threshold is set by the ratio of its two copies, not by a fixed current.
-     - supply bench: 2.08 uA and 20.64 uA at tt.
+     - The sense thresholds come from the kick reference, which is off after release, so the sense copies have nothing to work against and the start-up draws no current after release.
+     - supply bench, idd_lo and idd_hi at tt.
    * - R2-1
      - 5 uA range running, EN low, RANGE low, EN high: VNO is not clamped, keeps its 5 uA level and the sinks overshoot.
      - serious
@@ -65,10 +65,51 @@ The plan was reviewed before design by reviewers who had no part in it and who w
    * - R2-2
      - The start-up does not kick VNO, so the sinks settle late while a source output can pass.
      - serious
-     - The start-up kicks VNO too, and the startup and stability figures are the worst of all eight outputs.
+     - The start-up kicks VNO with its own knee on a replica of MNR and waits for a copy of VNO before it ends, and the startup and stability figures are the worst of all eight outputs.
      - startup and stability benches.
    * - R2-3
      - A loop locked at zero current passes a time-to-5% figure taken against its own leakage.
      - serious
      - The startup bench compares each event's settled outputs with the 1 us ramp's, and that reference with 0.5 to 2 times typical. A miss prints 1000 us.
      - startup bench; tests/test_measure.py feeds a locked record and checks that it fails.
+   * - S1
+     - tt, 30 mismatch samples, aim at 0.9 of final. Followers and replicas of 0.5 to 9 um\ :sup:`2` spread the landing of VN by 11 mV (34% in current), so about 8 of 30 samples overshoot by more than 10%.
+     - serious
+     - The knees aim at a tenth of the final current, so their spread stays far below final. The landing is the floor on MN1, whose chain is a 48 um\ :sup:`2` PMOS copy of MP1 against one strong-inversion reference finger and the copy loop. Because MN1 is the diode side of the pair, an error of the floor moves the outputs by only about a third of it.
+     - project row enable_overshoot_lo_mismatch and _hi (30 fixed-seed samples at tt, every sample must hold); make startup-mismatch at ss_cold and ss, -40 C, 3.6 V (runs/startup-mismatch.md).
+   * - S2
+     - EN at ss_cold with VNO tied to VN while kicking. VNO's final value sits 11 mV below VN, so the sinks land at 1.37 of final.
+     - serious
+     - VNO has its own knee on a replica of MNR at MNR's length, is no longer tied to VN, and finishes as MNR's diode fed by MR. A copy of VNO is one of the three senses that end the kick.
+     - stability bench, EN overshoot of the sinks at every corner, and the project rows at ss, -40 C, 3.6 V.
+   * - S3
+     - 5 uA range at tt. A copy small in area runs its pair at eight times the core's inversion level and reads 10% high; a copy small in current settles as slowly as the core.
+     - serious
+     - kick_ref's pair is half the core's unit at half the current, cascoded like the core, with 59 rppd units and its own tap under unit 6, so both ranges track within -1.3 to +0.7% of tt over the corners and crossings. The kick mirrors hang on the start-up's own diode RP.
+     - stability bench, overshoot_hi and settle_hi and the event disabled_range_change, every corner.
+   * - S4
+     - Every EN and the 1 ms ramp. The copy starts from zero each time, so it needs a seed that stops near a quarter of its final current and fires again if the copy falls back.
+     - serious
+     - kick_ref's seeds push its VN, VCN, VP and VCP until a replica of its MN1 sees MN2 above about a quarter, and fire again whenever it falls below. The copy overshoots its final current by 1.7 to 4.9 times for a few hundred ns after the seeds stop, so the floor on MN1 waits for a capacitor charged by one reference finger.
+     - startup bench, 1 us and 1 ms ramps and EN, every corner, with lock detection; crossings at 2.2 V and 3.6 V (runs/crossings.md).
+   * - C1
+     - ss, -40 C, 3.6 V, 500 nA range, first start-up: sinks at 2.53 times final after EN and after the disabled range change.
+     - serious
+     - Second start-up (S1 to S4).
+     - project rows overshoot_lo_ss_cold_3v6, overshoot_hi_ss_cold_3v6 and disabled_range_change_ss_cold_3v6 (stability bench at ss_cold with the supply at 3.6 V).
+   * - C2
+     - ff, 125 C, 2.2 V and ss, -40 C, 2.2 V with bcs passives, first start-up: EN settling 5.9 us on the 500 nA range.
+     - serious
+     - Second start-up.
+     - make crossings (runs/crossings.md).
+   * - C3
+     - ff, 125 C, 3.6 V, wcs passives, first start-up: EN settling 4.87 us with 6.6% overshoot, 3% of margin.
+     - minor
+     - Second start-up.
+     - make crossings (runs/crossings.md).
+   * - C4
+     - tt, 16 fixed-seed mismatch samples, first start-up: one sample above 10% after EN and three after the disabled range change.
+     - serious
+     - Second start-up (S1).
+     - project rows enable_overshoot_lo_mismatch and enable_overshoot_hi_mismatch.
+

@@ -310,13 +310,13 @@ C {lab_pin.sym} 940 2310 0 1 {name=l121 lab=VSS}
 N 940 2240 1060 2240 {lab=VSS}
 C {lab_pin.sym} 1060 2240 0 1 {name=l122 lab=VSS}
 T {Ron 43 Ohm at ss cold, 0.4% of the 5 uA resistor} 880 2330 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1380 2240 0 0 {name=CP model=cap_cmim w=34u l=34u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1380 2240 0 0 {name=CP model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
 N 1380 2210 1380 2170 {lab=VP}
 C {lab_pin.sym} 1380 2170 0 1 {name=l123 lab=VP}
 N 1380 2270 1380 2310 {lab=VDD}
 C {lab_pin.sym} 1380 2310 0 1 {name=l124 lab=VDD}
 T {EN settling against step overshoot, VDD on the bottom plate} 1340 2330 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1840 2240 0 0 {name=CN model=cap_cmim w=44u l=44u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1840 2240 0 0 {name=CN model=cap_cmim w=34u l=34u m=1 spiceprefix=X}
 N 1840 2210 1840 2170 {lab=VN}
 C {lab_pin.sym} 1840 2170 0 1 {name=l125 lab=VN}
 N 1840 2270 1840 2310 {lab=VSS}
@@ -361,7 +361,7 @@ N 2300 2530 2300 2490 {lab=VCN}
 C {lab_pin.sym} 2300 2490 0 1 {name=l139 lab=VCN}
 N 2300 2590 2300 2630 {lab=VSS}
 C {lab_pin.sym} 2300 2630 0 1 {name=l140 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 2880 0 0 {name=CPLP model=cparasitic C=120f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 2880 0 0 {name=CPLP model=cparasitic C=58f spiceprefix=X}
 N 0 2850 0 2810 {lab=VDD}
 C {lab_pin.sym} 0 2810 0 1 {name=l141 lab=VDD}
 N 0 2910 0 2950 {lab=VSS}

@@ -49,16 +49,22 @@ def wire(name, a, b, c, note=""):
     return ("cpar", name, {"c0": a, "c1": b}, f"model=cparasitic C={c} spiceprefix=X", note)
 
 
+def string(prefix, units, tap, top, length, note=""):
+    """A resistor string of equal rppd units from top to VSS with a named tap."""
+    devices = []
+    for k in range(1, units + 1):
+        upper = top if k == 1 else ("TAP" if k == tap + 1 else f"{prefix}{k - 1}")
+        lower = "TAP" if k == tap else ("VSS" if k == units else f"{prefix}{k}")
+        devices.append(rppd(f"{prefix}{k}", upper, lower, "1u", length, note if k == 1 else ""))
+    return devices
+
+
 # BIAS CORE
 RESISTOR_UNITS = 29      # 3 above the tap, 26 below
 RESISTOR_TAP = 3
 RESISTOR_UNIT_L = "14.5u"
-resistor_string = []
-for k in range(1, RESISTOR_UNITS + 1):
-    top = "VS" if k == 1 else ("TAP" if k == RESISTOR_TAP + 1 else f"R{k - 1}")
-    bottom = "TAP" if k == RESISTOR_TAP else ("VSS" if k == RESISTOR_UNITS else f"R{k}")
-    note = "unit 3.8 kOhm, 5 uA range uses units 1-3" if k == 1 else ""
-    resistor_string.append(rppd(f"R{k}", top, bottom, "1u", RESISTOR_UNIT_L, note))
+resistor_string = string("R", RESISTOR_UNITS, RESISTOR_TAP, "VS", RESISTOR_UNIT_L,
+                         "unit 3.8 kOhm, 5 uA range uses units 1-3")
 
 pair_units = [nmos(f"MN2{chr(ord('A') + k)}", "D2N", "VN", "VS", "100u", "0.5u", 10,
                    "pair unit 50 um2, IC 0.15 at 5 uA" if k == 0 else "") for k in range(8)]
@@ -76,8 +82,8 @@ BIAS_CORE = {
         *pair_units,
         *resistor_string,
         nmos("MSW", "TAP", "RSEL", "VSS", "40u", "0.5u", 4, "Ron 43 Ohm at ss cold, 0.4% of the 5 uA resistor"),
-        cmim("CP", "VP", "VDD", "34u", "34u", "EN settling against step overshoot, VDD on the bottom plate"),
-        cmim("CN", "VN", "VSS", "44u", "44u", "EN settling against step overshoot, VSS on the bottom plate"),
+        cmim("CP", "VP", "VDD", "28u", "28u", "EN settling against step overshoot, VDD on the bottom plate"),
+        cmim("CN", "VN", "VSS", "34u", "34u", "EN settling against step overshoot, VSS on the bottom plate"),
         cmim("CC", "VP", "VN", "2.8u", "2.8u", "12 fF, VN on the bottom plate"),
         wire("CWP", "VP", "VDD", "30f", "VP routing shielded to VDD"),
         wire("CWPX", "VP", "VSS", "2f", "VP cross-rail wiring"),
@@ -85,7 +91,7 @@ BIAS_CORE = {
         wire("CWS", "VS", "VSS", "20f"),
         wire("CWCP", "VCP", "VDD", "20f"),
         wire("CWCN", "VCN", "VSS", "20f"),
-        wire("CPLP", "VDD", "VSS", "120f", "CP bottom plate, 74 aF/um2"),
+        wire("CPLP", "VDD", "VSS", "58f", "CP bottom plate, 74 aF/um2"),
         wire("CPLC", "VN", "VSS", "1f", "CC bottom plate, 74 aF/um2"),
     ],
 }
@@ -154,49 +160,198 @@ CONTROL = {
 }
 
 # START-UP
+# The kick reference RP carries four times the loop's final current from kick_ref, so every
+# aim below tracks the loop over process, temperature, supply and RANGE.
 START_UP = {
     "ports": [("VDD", "io"), ("VSS", "io"), ("ENA", "i"), ("VP", "io"), ("VCP", "io"), ("VN", "io"), ("VCN", "io"),
-              ("VNO", "io")],
+              ("VNO", "io"), ("KI", "o"), ("KB", "o"), ("RP", "io")],
     "devices": [
-        pmos("MSP", "SP", "VP", "VDD", "11.25u", "1u", 1, "sense, PMOS side 1/8"),
-        pmos("MSPC", "K", "VCP", "SP", "2.8u", "0.5u", 1, "small drain, less load on K"),
-        nmos("MSNC", "K", "VCN", "SN", "4u", "0.5u", 1, "needs VCN alive to pull K"),
-        nmos("MSN", "SN", "VN", "VSS", "50u", "0.5u", 4, "half of MN1, K falls once VN follows"),
-        pmos("MKR", "K", "ENA", "VDD", "0.5u", "0.5u", 1, "K high while disabled"),
-        cmim("CK", "K", "VDD", "3u", "3u", "K follows a supply ramp"),
-        pmos("MNA1", "KB", "K", "VDD", "0.5u", "0.5u", 1, "NAND of K and ENA"),
-        pmos("MNA2", "KB", "ENA", "VDD", "0.5u", "0.5u", 1),
-        nmos("MNA3", "KB", "K", "NA", "0.5u", "0.5u", 1),
-        nmos("MNA4", "NA", "ENA", "VSS", "0.5u", "0.5u", 1),
+        # control: the kick runs from ENA until VP, VN and VNO all pass their thresholds
+        nmos("MINE", "ENB", "ENA", "VSS", "0.5u", "0.5u", 1),
+        pmos("MIPE", "ENB", "ENA", "VDD", "1u", "0.5u", 1),
+        nmos("MINK", "KNB", "KN", "VSS", "0.5u", "0.5u", 1),
+        pmos("MIPK", "KNB", "KN", "VDD", "1u", "0.5u", 1),
+        nmos("MINO", "KOB", "KO", "VSS", "0.5u", "0.5u", 1),
+        pmos("MIPO", "KOB", "KO", "VDD", "1u", "0.5u", 1),
+        pmos("ML1", "LANDN", "KP", "VDD", "0.5u", "0.5u", 1, "NAND of the three senses"),
+        pmos("ML2", "LANDN", "KNB", "VDD", "0.5u", "0.5u", 1),
+        pmos("ML3", "LANDN", "KOB", "VDD", "0.5u", "0.5u", 1),
+        nmos("ML4", "LANDN", "KP", "LA", "0.5u", "0.5u", 1),
+        nmos("ML5", "LA", "KNB", "LB", "0.5u", "0.5u", 1),
+        nmos("ML6", "LB", "KOB", "VSS", "0.5u", "0.5u", 1),
+        pmos("MB1", "KB", "ENA", "VDD", "0.5u", "0.5u", 1, "KB low while kicking"),
+        pmos("MB2", "KB", "LANDN", "VDD", "0.5u", "0.5u", 1),
+        nmos("MB3", "KB", "ENA", "BA", "0.5u", "0.5u", 1),
+        nmos("MB4", "BA", "LANDN", "VSS", "0.5u", "0.5u", 1),
         nmos("MIKN", "KI", "KB", "VSS", "0.5u", "0.5u", 1),
-        pmos("MIKP", "KI", "KB", "VDD", "0.5u", "0.5u", 1),
-        # kick reference, draws current only while KI is high
-        nmos("MRL", "RP", "KI", "VSS", "0.5u", "60u", 1, "kick reference, 1.0 to 2.6 uA"),
-        pmos("MRPD", "RP", "RP", "VDD", "0.5u", "2u", 1, "shares set by m, same unit everywhere", m=16),
-        pmos("MRPU", "RP", "KI", "VDD", "0.5u", "0.5u", 1, "reference off when idle"),
-        pmos("MRM2", "RB", "RP", "VDD", "0.5u", "2u", 1, m=16),
-        nmos("MRD", "RB", "RB", "VSS", "0.5u", "2u", 1, m=16),
+        pmos("MIKP", "KI", "KB", "VDD", "1u", "0.5u", 1),
+        # sense: cascoded copies at 1/0.8 of a unit against one reference finger, so each trips at 0.8
+        pmos("MSP", "SP", "VP", "VDD", "56.25u", "1u", 4, "VP copy, trips at 0.8 of final"),
+        pmos("MSPC", "KP", "VCP", "SP", "2u", "0.5u", 1, "narrow, so the KP swing at release hardly moves VCP"),
+        nmos("MSPT", "KP", "RB", "VSS", "2u", "2u", 1, "one reference finger"),
+        nmos("MSPR", "KP", "ENB", "VSS", "0.5u", "0.5u", 1),
+        nmos("MSN", "SN", "VN", "VSS", "62.5u", "0.5u", 6, "VN copy"),
+        nmos("MSNC", "KN", "VCN", "SN", "2u", "0.5u", 1),
+        pmos("MSNT", "KN", "RP", "VDD", "2u", "2u", 1),
+        pmos("MSNR", "KN", "ENA", "VDD", "0.5u", "0.5u", 1),
+        nmos("MSO", "SO", "VNO", "VSS", "50u", "2.8u", 2, "VNO copy at the sink length"),
+        nmos("MSOC", "KO", "VCN", "SO", "2u", "0.5u", 1),
+        pmos("MSOT", "KO", "RP", "VDD", "2u", "2u", 1),
+        pmos("MSOR", "KO", "ENA", "VDD", "0.5u", "0.5u", 1),
+        # release latch: once LANDN starts to fall it drives the senses the rest of the way
+        nmos("MLIN", "LAND", "LANDN", "VSS", "0.5u", "0.5u", 1),
+        pmos("MLIP", "LAND", "LANDN", "VDD", "1u", "0.5u", 1),
+        pmos("MSPL", "KP", "LANDN", "SPL", "0.5u", "2u", 1, "weak, acts only once every sense has tripped"),
+        pmos("MSPL2", "SPL", "ENB", "VDD", "0.5u", "2u", 1),
+        nmos("MSNL", "KN", "LAND", "SNL", "0.5u", "2u", 1),
+        nmos("MSNL2", "SNL", "ENA", "VSS", "0.5u", "2u", 1),
+        nmos("MSOL", "KO", "LAND", "SOL", "0.5u", "2u", 1),
+        nmos("MSOL2", "SOL", "ENA", "VSS", "0.5u", "2u", 1),
+        # reference rails, eight fingers each carrying half the final current
+        pmos("MRPD", "RP", "RP", "VDD", "16u", "2u", 8, "RP diode, reference from kick_ref"),
+        pmos("MRPU", "RP", "KI", "VDD", "0.5u", "0.5u", 1),
+        pmos("MRBM", "RB", "RP", "VDD", "16u", "2u", 8),
+        nmos("MRBD", "RB", "RB", "VSS", "16u", "2u", 8),
         nmos("MRBO", "RB", "KB", "VSS", "0.5u", "0.5u", 1),
-        # VP kick, stops at a replica of MP2 below the final current
-        nmos("MRM1", "GP", "RB", "VSS", "0.5u", "3u", 1, "sets the VP floor"),
-        pmos("MRP1", "R1P", "R1P", "VDD", "29u", "1u", 1, "replica of MP2, same L"),
-        pmos("MRP2", "GP", "GP", "R1P", "1u", "1u", 1),
-        pmos("MKP", "PKA", "GP", "VP", "3u", "1u", 1, "follower, small gate keeps GP fast"),
-        nmos("MKPL", "PKA", "RB", "VSS", "20u", "2u", 1, "about 2.5x the reference"),
-        # VN kick, its floor fed from a copy of VP so VN cannot run ahead of VP
-        pmos("MVC", "VCS", "VP", "VDD", "22.5u", "1u", 1, "quarter copy of MP1"),
-        pmos("MVCS", "GN", "KB", "VCS", "1u", "0.5u", 1),
-        pmos("MRPM", "GN", "RP", "VDD", "0.5u", "30u", 1, "small head start for VN"),
-        nmos("MRN2", "GN", "GN", "R1N", "1u", "0.5u", 1),
-        nmos("MRN1", "R1N", "R1N", "VSS", "18u", "0.5u", 1, "sets the VN level against the PMOS copy"),
-        nmos("MKN", "NKA", "GN", "VN", "4u", "0.5u", 1, "follower onto VN"),
-        pmos("MKNL", "NKA", "RP", "VDD", "40u", "2u", 1, "drives VN and VNO together"),
-        # cascode gate kicks: switch at the node, limiter behind it, so no large gate couples the edges
-        nmos("MKCP", "VCP", "KI", "CPL", "0.5u", "0.5u", 1),
-        nmos("MKCPL", "CPL", "RB", "VSS", "8u", "2u", 1, "1x reference, PMOS cascodes on at 2.2 V"),
-        pmos("MKCN", "VCN", "KB", "CNL", "0.5u", "0.5u", 1),
-        pmos("MKCNL", "CNL", "RP", "VDD", "8u", "2u", 1, "1x reference, more overdrives VCN at 3.3 V"),
-        nmos("MKNO", "VNO", "KI", "VN", "1u", "0.5u", 1, "sink gate tied to VN while kicking"),
+        # VP knee: a weak-inversion follower stops where MP2 would carry a tenth of its final current
+        nmos("MPM", "GP", "RB", "VSS", "1u", "4u", 1, "knee current, final/16"),
+        pmos("MPE", "PRS", "ENB", "VDD", "4u", "0.5u", 1, "stack off while disabled"),
+        pmos("MPR", "R1P", "R1P", "PRS", "56.25u", "1u", 4, "MP2 replica at a tenth of its density", b="VDD"),
+        pmos("MPS", "GP", "GP", "R1P", "20u", "1u", 2, "level shift, weak inversion"),
+        pmos("MPF", "PF", "GP", "VP", "20u", "1u", 2, "follower equal to the level shift"),
+        nmos("MPT", "PF", "RB", "VSS", "8u", "0.5u", 2, "slew current, eight times final"),
+        # VN knee
+        pmos("MNM", "GN", "RP", "VDD", "1u", "4u", 1),
+        nmos("MNE", "NRS", "ENA", "VSS", "4u", "0.5u", 1, "stack off while disabled"),
+        nmos("MNR", "R1N", "R1N", "NRS", "62.5u", "0.5u", 6, "MN1 replica at a tenth of its density", b="VSS"),
+        nmos("MNS", "GN", "GN", "R1N", "20u", "1u", 2),
+        nmos("MNF", "NF", "GN", "VN", "20u", "1u", 2),
+        pmos("MNT", "NF", "RP", "VDD", "8u", "0.5u", 2),
+        # VN floor: MN1 carries at least 0.94 of the final current, fed forward from a copy of MP1
+        pmos("MFC", "FCS", "VP", "VDD", "47.87u", "1u", 3, "MP1 copy at 1/0.94 of half a unit"),
+        pmos("MFCC", "FF", "VCP", "FCS", "23.94u", "0.5u", 2),
+        nmos("MFA", "FF1", "RB", "VSS", "2u", "2u", 1, "aim, one reference finger"),
+        nmos("MFAC", "FF", "VCN", "FF1", "4u", "0.5u", 1),
+        pmos("MFD", "FF", "FF", "VDD", "2u", "1u", 1, "shortfall of MP1 below the aim"),
+        pmos("MFP", "FV", "FF", "VDD", "4u", "1u", 2, "twice the half-size shortfall into VN"),
+        nmos("MFSW", "VN", "FEN", "FV", "0.5u", "0.5u", 1, "keeps the PMOS drain off VN"),
+        pmos("MFE1", "FEN", "RP", "VDD", "2u", "2u", 1, "one reference finger charges CFEN"),
+        nmos("MFE2", "FEN", "KB", "VSS", "0.5u", "20u", 1, "slow off, so VN sees no edge at release"),
+        cmim("CFEN", "FEN", "VSS", "6u", "6u", "floor waits out the reference's start-up overshoot"),
+        # VNO knee
+        pmos("MOM", "GO", "RP", "VDD", "1u", "4u", 1),
+        nmos("MOE", "ORS", "ENA", "VSS", "4u", "0.5u", 1),
+        nmos("MOR", "R1O", "R1O", "ORS", "50u", "2.8u", 2, "MNR replica at a tenth of its density", b="VSS"),
+        nmos("MOS", "GO", "GO", "R1O", "20u", "1u", 2),
+        nmos("MOF", "OF", "GO", "VNO", "20u", "1u", 2),
+        pmos("MOT", "OF", "RP", "VDD", "2u", "0.5u", 2, "two times final"),
+        # cascode knees, replicas of the casc_bias stacks
+        pmos("MCNM", "GCN", "RP", "VDD", "0.5u", "4u", 1),
+        nmos("MCNR2", "R2C", "R2C", "R1C", "0.5u", "0.5u", 1),
+        nmos("MCNE", "CRS", "ENA", "VSS", "1u", "0.5u", 1),
+        nmos("MCNR1", "R1C", "R2C", "CRS", "0.5u", "15u", 1, b="VSS"),
+        nmos("MCNS", "GCN", "GCN", "R2C", "1u", "1u", 1),
+        nmos("MCNF", "CNF", "GCN", "VCN", "4u", "1u", 1),
+        pmos("MCNT", "CNF", "RP", "VDD", "4u", "0.5u", 2),
+        nmos("MCPM", "GCP", "RB", "VSS", "0.5u", "4u", 1),
+        pmos("MCPR2", "R2Q", "R2Q", "R1Q", "2u", "0.5u", 1),
+        pmos("MCPE", "QRS", "ENB", "VDD", "1u", "0.5u", 1),
+        pmos("MCPR1", "R1Q", "R2Q", "QRS", "1u", "2u", 1, b="VDD"),
+        pmos("MCPS", "GCP", "GCP", "R2Q", "1u", "1u", 1),
+        pmos("MCPF", "CPF", "GCP", "VCP", "4u", "1u", 1),
+        nmos("MCPT", "CPF", "RB", "VSS", "4u", "0.5u", 2),
+        # knee gates start at the rail that turns their follower on, and drift slowly after release
+        nmos("MPGP", "GP", "ENB", "VSS", "0.5u", "0.5u", 1),
+        nmos("MPGCP", "GCP", "ENB", "VSS", "0.5u", "0.5u", 1),
+        pmos("MPGN", "GN", "ENA", "VDD", "0.5u", "0.5u", 1),
+        pmos("MPGO", "GO", "ENA", "VDD", "0.5u", "0.5u", 1),
+        pmos("MPGCN", "GCN", "ENA", "VDD", "0.5u", "0.5u", 1),
+        cmim("CGCP", "GCP", "VSS", "12u", "12u", "cascode knee gates move slowly at release, and start on"),
+        cmim("CGCN", "GCN", "VDD", "12u", "12u"),
+    ],
+}
+
+# KICK REFERENCE
+# A half-size copy of the loop, cascoded like the core and started by its own seeds, that runs
+# only while KI is high and sinks four times the loop's final current from the start-up's RP.
+KICK_UNITS = 59          # 6 above the tap, 53 below
+KICK_TAP = 6
+
+KICK_REF = {
+    "ports": [("VDD", "io"), ("VSS", "io"), ("KI", "i"), ("KB", "i"), ("RSEL", "i"), ("RP", "io")],
+    "devices": [
+        # supply switch
+        pmos("MHD", "VDDK", "KB", "VDD", "4u", "1u", 1, "cuts every leakage path while KI is low"),
+        # pair
+        nmos("MN1", "D1N", "VN", "VSS", "50u", "0.5u", 5, "half core unit, core inversion level"),
+        nmos("MN2A", "D2N", "VN", "VS", "50u", "0.5u", 5),
+        nmos("MN2B", "D2N", "VN", "VS", "50u", "0.5u", 5),
+        nmos("MN2C", "D2N", "VN", "VS", "50u", "0.5u", 5),
+        nmos("MN2D", "D2N", "VN", "VS", "50u", "0.5u", 5),
+        nmos("MN2E", "D2N", "VN", "VS", "50u", "0.5u", 5),
+        nmos("MN2F", "D2N", "VN", "VS", "50u", "0.5u", 5),
+        nmos("MN2G", "D2N", "VN", "VS", "50u", "0.5u", 5),
+        nmos("MN2H", "D2N", "VN", "VS", "50u", "0.5u", 5),
+        nmos("MNC1", "VN", "VCN", "D1N", "8u", "0.5u", 1),
+        nmos("MNC2", "VP", "VCN", "D2N", "8u", "1u", 1),
+        # mirror
+        pmos("MP1", "D1P", "VP", "VDDK", "6u", "3u", 1, "small gate so VP slews fast", b="VDDK"),
+        pmos("MP2", "D2P", "VP", "VDDK", "6u", "3u", 1, b="VDDK"),
+        pmos("MPC1", "VN", "VCP", "D1P", "6u", "0.5u", 1, b="VDDK"),
+        pmos("MPC2", "VP", "VCP", "D2P", "6u", "0.5u", 1, b="VDDK"),
+        # string
+        nmos("MSW", "TAP", "RSEL", "VSS", "20u", "0.5u", 2, "half core switch"),
+        # cascode bias
+        pmos("MPB", "VCN1", "VP", "VDDK", "6u", "3u", 1, b="VDDK"),
+        pmos("MPBC", "VCN", "VCP", "VCN1", "4u", "0.5u", 1, b="VDDK"),
+        nmos("MNT", "VCN", "VCN", "XN", "2u", "0.5u", 1, "same stack and current as the core"),
+        nmos("MNB", "XN", "VCN", "VSS", "2u", "15u", 1),
+        cmim("CCN", "VCN", "VSS", "10u", "10u", "holds VCN through the seed overshoot"),
+        nmos("MNQ", "VCP1", "VN", "QF", "25u", "0.5u", 2),
+        nmos("MNQF", "QF", "KI", "VSS", "4u", "0.5u", 1),
+        nmos("MNQC", "VCP", "VCN", "VCP1", "4u", "0.5u", 1),
+        pmos("MPT", "VCP", "VCP", "XP", "2u", "1u", 1, b="VDDK"),
+        pmos("MPB2", "XP", "VCP", "VDDK", "1u", "8u", 1, b="VDDK"),
+        # output
+        pmos("MPOA", "DOP", "VP", "VDDK", "6u", "3u", 1, "two legs give twice the copy", b="VDDK"),
+        pmos("MPOB", "DOP", "VP", "VDDK", "6u", "3u", 1, b="VDDK"),
+        pmos("MPCO", "ND", "VCP", "DOP", "12u", "0.5u", 2, b="VDDK"),
+        nmos("MND", "ND", "ND", "VSS", "3u", "6u", 1, "strong inversion for matching"),
+        nmos("MNO", "OD", "ND", "VSS", "13.2u", "6u", 4),
+        nmos("MSOK", "RP", "KI", "OK", "4u", "0.5u", 1),
+        nmos("MSO", "OK", "UP", "OD", "4u", "0.5u", 1),
+        # level sense
+        nmos("MNU", "UD", "VN", "UF", "25u", "0.5u", 3, "MN1 replica"),
+        nmos("MNUF", "UF", "KI", "VSS", "4u", "0.5u", 1),
+        pmos("MPUD", "UD", "UD", "VDD", "2u", "2u", 1),
+        pmos("MPU", "UP", "UD", "VDD", "2u", "2u", 1),
+        nmos("MNS", "SD", "VN", "VS", "40u", "0.5u", 4, "trips as MN2 reaches a quarter"),
+        nmos("MNSC", "UP", "VCN", "SD", "4u", "0.5u", 1),
+        # seed
+        nmos("MIN1", "UPB", "UP", "VSS", "0.5u", "1u", 1),
+        pmos("MIP1", "UPB", "UP", "P1", "1u", "0.5u", 1),
+        pmos("MIP1E", "P1", "KB", "VDD", "0.5u", "0.5u", 1),
+        nmos("MFU", "UPB", "KB", "VSS", "0.5u", "0.5u", 1, "seeds stay off while KI is low"),
+        nmos("MIN2", "SGD", "UPB", "VSS", "0.5u", "0.5u", 1),
+        pmos("MIP2", "SGD", "UPB", "VDD", "0.5u", "0.5u", 1),
+        nmos("MSP", "VP", "UPB", "SP", "0.5u", "80u", 1, "long for about 1 uA"),
+        nmos("MSPE", "SP", "KI", "VSS", "1u", "0.5u", 1),
+        pmos("MSQ", "SQ", "SGD", "VCP", "0.5u", "10u", 1, "cascode bias first"),
+        nmos("MSQE", "SQ", "KI", "VSS", "1u", "0.5u", 1),
+        nmos("MSN", "D2N", "UPB", "VS", "1u", "0.5u", 1, "VN edge couples into D2N, drained here"),
+        pmos("MSD", "SN", "SGD", "VDD", "0.5u", "10u", 1, "long for about 1 uA"),
+        pmos("MSE", "VN", "KB", "SN", "1u", "0.5u", 1),
+        pmos("MSC", "SC", "SGD", "VDD", "0.5u", "20u", 1, "cascodes need bias to start"),
+        pmos("MSCE", "VCN", "KB", "SC", "1u", "0.5u", 1),
+        # off clamps
+        pmos("MCP", "VP", "KI", "VDDK", "1u", "0.5u", 1, b="VDDK"),
+        pmos("MCCP", "VCP", "KI", "VDDK", "1u", "0.5u", 1, b="VDDK"),
+        pmos("MCUD", "UD", "KI", "VDD", "1u", "0.5u", 1),
+        nmos("MCN", "VN", "KB", "VSS", "1u", "0.5u", 1),
+        nmos("MCCN", "VCN", "KB", "VSS", "1u", "0.5u", 1),
+        nmos("MCD", "ND", "KB", "VSS", "1u", "0.5u", 1),
+        nmos("MCU", "UP", "KB", "VSS", "1u", "0.5u", 1),
+        *string("R", KICK_UNITS, KICK_TAP, "VS", RESISTOR_UNIT_L),
     ],
 }
 
@@ -207,6 +362,7 @@ BLOCKS = {
     "control": CONTROL,
     "out_src": OUT_SRC,
     "out_snk": OUT_SNK,
+    "kick_ref": KICK_REF,
 }
 
 # DRAWING

@@ -1,0 +1,37 @@
+#!/usr/bin/env bash
+# Runs benches at corners of sweeps/crossings.toml in parallel and writes every figure that
+# signoff sim prints into one markdown record, misses included.
+#   sweeps/sweep.sh OUT.md TITLE SAMPLES "BENCH ..." "CORNER ..."
+set -uo pipefail
+cd "$(dirname "$0")/.."
+record=$1 title=$2 samples=$3 benches=$4 corners=$5
+work=build/sweeps/$(basename "$record" .md)
+rm -rf "$work" && mkdir -p "$work" "$(dirname "$record")"
+
+# RUNS
+for corner in $corners; do
+  for bench in $benches; do
+    signoff sim sweeps/crossings.toml "$bench" --corner "$corner" --samples "$samples" \
+      --out "$work/$corner-$bench" > "$work/$corner-$bench.log" 2>&1 &
+  done
+done
+wait
+
+# RECORD
+{
+  echo "# $title"
+  echo
+  echo "Written by sweeps/sweep.sh (make $(basename "$record" .md)) from \`signoff sim sweeps/crossings.toml BENCH --corner CORNER --samples $samples\` on the schematic, commit $(git rev-parse --short HEAD)$(git diff --quiet HEAD -- xschem spice bench signoff || echo ' with uncommitted changes'), $(date -u +%Y-%m-%d)."
+  echo "Each block is the command's own output for one bench at one corner, misses and failed runs included."
+  for corner in $corners; do
+    for bench in $benches; do
+      echo
+      echo "## $bench at $corner"
+      echo
+      echo '```'
+      cat "$work/$corner-$bench.log"
+      echo '```'
+    done
+  done
+} > "$record"
+echo "wrote $record"

@@ -12,10 +12,11 @@ Giebel-Bias is a self-biased master bias current generator for the analog periph
               +---------->|  R in rppd units, tap   |  VCN       | out_snk |--> ISNK[3:0]
  +---------+   kick       |  CP, CN, Cc             |----------->| own VNO |
  | startup |<------------>|                         |            +---------+
- +---------+   sense      +-----+-------------^-----+
-                          VP, VN|             |VCP, VCN
-                          +-----v-------------+-----+
-                          | casc_bias               |
+ +----^----+   sense      +-----+-------------^-----+
+      | RP, KI                  |             |
+ +----v-----+             VP, VN|             |VCP, VCN
+ | kick_ref |             +-----v-------------+-----+
+ +----------+             | casc_bias               |
                           +-------------------------+
 ```
 
@@ -48,13 +49,13 @@ Every open row stands in signoff/pending with its reason.
 
 ## Design
 
-MN1 and the eight MN2 units are 100u/0.5u each, the PMOS mirror and every PMOS copy of VP is a 90u/1u unit, every sink is an 80u/2.8u unit, and the resistor is 29 rppd units of 1u by 14.5u with the 5 uA tap under unit 3. The cascode gates VCN and VCP come from half-size copies of the loop current into self-cascode diodes. Their headroom grows with current, so MNC1 and MPC2, which sit on the diode sides of the loop, may leave saturation at the hot corner. That costs nothing, because VN and VP are set by MN1 and MP2.
+MN1 and the eight MN2 units are 100u/0.5u each, the PMOS mirror and every output copy of VP is a 90u/1u unit, every sink is an 80u/2.8u unit, and the resistor is 29 rppd units of 1u by 14.5u with the 5 uA tap under unit 3. CP is 28u by 28u and CN 34u by 34u of cap_cmim. The cascode gates VCN and VCP come from half-size copies of the loop current into self-cascode diodes. Their headroom grows with current, so MNC1 and MPC2, which sit on the diode sides of the loop, may leave saturation at the hot corner. That costs nothing, because VN and VP are set by MN1 and MP2.
 
-The start-up is a NAND of EN and a sense node K. K sits between a PMOS copy of the loop on VP and VCP and a larger NMOS copy on VN and VCN, so it falls only when every bias node is alive. While K is high, a reference current that exists only during the kick drives five kicks:
-- VP is pulled by a follower that stops at a replica of MP2 run below the final current.
-- VN is lifted by a follower whose floor is fed from a copy of VP, so VN cannot run ahead of the PMOS side.
-- VCP and VCN are moved by switched mirrors, and VNO is tied to VN.
-The loop then finishes from below, so no output copies the kick.
+The start-up runs from EN until cascoded copies of VP, VN and VNO each pass 0.8 of their final current. Its reference comes from kick_ref, a half-size copy of the loop with its own seeds and its own RANGE tap. The copy runs only while the kick is on and sinks four times the loop's final current from the start-up's diode RP, and every aim in the start-up is a whole finger of that diode, so the landing tracks the loop over process, temperature, supply and RANGE.
+- Weak-inversion followers (knees) pull VP, VN and VNO to where the loop would carry a tenth of its final current, and VCP and VCN to half their diode current. A tenth is far enough below final that the knees' own mismatch does not matter, and at the final operating point they carry almost nothing.
+- The landing is a feed-forward floor on MN1. It injects the shortfall of a copy of MP1 below 0.94 of the final current, so the loop cannot stay below 0.94 and the floor adds nothing once the loop is above it. VP and the sinks then settle as diodes on MN2 and MR.
+- The floor waits for a small capacitor charged by one reference finger, because the copy overshoots its own final current for a few hundred ns after its seeds let go.
+- After release the copy, the knees and the floor are off, and the sense copies have nothing to work against, so the start-up draws no current. The knee gates only drift after release, so no edge reaches a bias node.
 
 Each output pin drives the next stage in the benches: the input of a cascoded sg13_hv mirror whose far rail a clamped servo moves so that the pin sits 0.7 V from the output's own rail.
 
@@ -73,7 +74,7 @@ Each output pin drives the next stage in the benches: the input of a cascoded sg
 
 | Path | Contents |
 |---|---|
-| xschem/ | the six leaf schematics, typed out by xschem/draw_blocks.py from its device tables |
+| xschem/ | the seven leaf schematics, typed out by xschem/draw_blocks.py from its device tables |
 | spice/giebel_bias.spice | hand-written top level |
 | bench/ | one ngspice deck per bench, the load fixtures in bench/lib, and measure.py, which turns the currents a deck writes into figures |
 | signoff/ | the sign-off configuration, its copy of the locked limits, and the pending list |

@@ -55,7 +55,7 @@ The first start-up used long devices (L of 30 to 150 um) with their gates on KI 
 - A netlist slip named the VN kick node NA, the NAND's inner node, which sent the kick to VSS. Fix: renamed NKA.
 - The cascode gates are over-driven during the kick and leave charge on the cascode sources, so the outputs dip by 30 to 40% after release and then recover at loop speed. This is only partly fixed, by the cascode kick sizes.
 
-## EN settling on the 500 nA range at ss_cold (open)
+## EN settling on the 500 nA range at ss_cold (closed by the second start-up)
 After the rework, settling to 1% after EN on the 500 nA range took 7.7 us (tt), 11.1 us (ss_cold) and 6.6 us (ff_hot) against 5 us. The kick reference is a long NMOS with its gate at the supply, so at 2.2 V and -40 C it is weak: the kick takes about 2.8 us and lands at 0.6 of the final current, and the loop then closes with a time constant near 1 us at 360 nA. Attempts, each run through the stability and startup benches at all three corners:
 1. Length sweep of the original kicks: either 300 to 550% overshoot or more than 20 us to 5% at ss_cold.
 2. Replica-clamped VP and VN kicks with fixed floors: no overshoot, but the near-lock described above.
@@ -69,3 +69,20 @@ The row stays open at 7.03 us. Landing closer to the final current at ss_cold ne
 9. On top of 7, kick mirrors on VP and VN 1.5 times stronger: 7.15 us. A VCP kick twice as strong: 7.12 us. Node waveforms at ss_cold show why: the VP floor (GP) is set by the MP2 replica running at the floor current density, so it slews down in about 1.3 us whatever the kick strength, and VCP needs about 2 us to come down.
 10. On top of 7, CP 28u and CN 38u with the VP and VN floors lowered by a third, so that a faster loop would start lower and still not overshoot: 8.46 us at ss_cold.
 11. On top of 7, both cascode kick mirrors halved (4 um): 5.9 us at ss_cold and 3.5 us at tt, but the cascodes then come up after VP and VN and the loop overshoots by 42% (5 uA range) and 155% (disabled range change) at ss_cold. The VCN kick mirror alone at 5 um: 6.84 us at ss_cold with 9.1% overshoot at tt, too close to the 10% row to keep.
+
+## Start-up landing followed the supply
+Run at the crossings, the first start-up overshot by 153% at ss, -40 C, 3.6 V (sinks at 2.1 times final after EN and after the disabled range change) and settled in 5.9 us at ff, 125 C, 2.2 V. Its kick reference was a long NMOS with its gate at the supply, so the kick's strength and landing moved about threefold over the supply range, and VNO was tied to VN although its final value sits 11 mV lower at ss_cold.
+Fix: the second start-up below, with a reference that is a copy of the loop.
+
+## Second start-up, design failures met on the way
+The runs below were exploration transients on the schematic netlists (EN rise on both ranges and the disabled range change, one IP each), first with an ideal reference current equal to the loop's final current and later with kick_ref.
+- Landing each node with a follower at a replica level overshot. A follower keeps conducting at the replica level, so with both sides of the loop alive the kicked equilibrium sat 20 to 40% above final (tt). Fix: the followers became knees aimed at a tenth of the final current, and the exact landing moved to a feed-forward floor on MN1 that injects only the shortfall of a copy of MP1, so it adds nothing once the loop is above its aim.
+- Current servos (copy against aim, shortfall through a diode into a high-gain mirror) overshot their aim by 30 to 140% on VP and VNO, because the shortfall diode turns off slowly near zero current while the node is still slewing. Fix: dropped for the knees above.
+- Copies of VN and VP without cascodes read 30% to three times high, because the pair unit at l=0.5u has strong drain-induced barrier lowering (2.6 to 12 uA from 0.1 to 3.3 V of drain voltage). Fix: every copy is cascoded with VCP or VCN.
+- Aim and threshold currents from narrow (0.5 to 1.2 um) or length-scaled mirror devices were up to 50% off their ratio. Fix: every aim and threshold is one whole reference finger, and the copy is scaled instead.
+- Knee followers and level shifts in moderate inversion gave a soft knee, and their residual current at the final operating point held the loop 8 to 19% high while the kick ran. Fix: 20u/1u level shifts and followers in weak inversion, with the knee current at a sixteenth of the final current.
+- Knee gates precharged to the rail that turns the follower on, with the replica stack still connected, drew 370 uA from the supply with EN low at ff_hot. Fix: a switch at the foot of each replica stack opens while disabled.
+- The same knee gates, with capacitors to the wrong rail, followed a 1 us supply ramp to the off side, and the start from the ramp took 17.9 us at ss_cold. Fix: the cascode knee gate capacitors go to the rail that keeps their follower on.
+- At release the sense nodes swing by a volt, and through the cascode devices of the sense copies this moved VCP and VCN by 5 to 7 mV, which gave a 7 to 8% spike and a 3% dip on the outputs at ss, -40 C, 3.6 V. The floor's copy had its cascode on a replica node that moved at release too. Fix: 2u sense cascodes, and the floor's copy cascoded on VCP and VCN themselves.
+- kick_ref overshoots its final current by 1.7 to 4.9 times for a few hundred ns after its seeds let go. At ff_hot the floor copied that into an 11.7% overshoot on the sources. One attempt to tame the seeds (about 40 minutes, eleven variants, kept outside the project) made other corners worse or failed to start. Fix: the floor's switch waits for a capacitor charged by one reference finger, so the floor starts after the reference's overshoot at every corner; ff_hot went to 7.2%.
+- The 1 ms ramp stopped at ss_cold with a time step too small near 0.85 V of supply, when kick_ref's seed inverter switches. Fix: abstol=1e-14 in the simulator options of both configurations.
