@@ -723,7 +723,7 @@ N 1400 3870 1400 3910 {lab=R2C}
 C {lab_pin.sym} 1400 3910 0 1 {name=l301 lab=R2C}
 N 1400 3840 1520 3840 {lab=VSS}
 C {lab_pin.sym} 1520 3840 0 1 {name=l302 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1840 3840 0 0 {name=MCNF l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1840 3840 0 0 {name=MCNF l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1860 3810 1860 3770 {lab=CNF}
 C {lab_pin.sym} 1860 3770 0 1 {name=l303 lab=CNF}
 N 1820 3840 1780 3840 {lab=GCN}
@@ -732,6 +732,7 @@ N 1860 3870 1860 3910 {lab=VCN}
 C {lab_pin.sym} 1860 3910 0 1 {name=l305 lab=VCN}
 N 1860 3840 1980 3840 {lab=VSS}
 C {lab_pin.sym} 1980 3840 0 1 {name=l306 lab=VSS}
+T {twice the knee current, so VCN is not overdriven} 1800 3930 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 3840 0 0 {name=MCNT l=0.5u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 2320 3870 2320 3910 {lab=CNF}
 C {lab_pin.sym} 2320 3910 0 1 {name=l307 lab=CNF}
@@ -786,7 +787,7 @@ N 1860 4130 1860 4090 {lab=R2Q}
 C {lab_pin.sym} 1860 4090 0 1 {name=l329 lab=R2Q}
 N 1860 4160 1980 4160 {lab=VDD}
 C {lab_pin.sym} 1980 4160 0 1 {name=l330 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2300 4160 0 0 {name=MCPF l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 4160 0 0 {name=MCPF l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 2320 4190 2320 4230 {lab=CPF}
 C {lab_pin.sym} 2320 4230 0 1 {name=l331 lab=CPF}
 N 2280 4160 2240 4160 {lab=GCP}
