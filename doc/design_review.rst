@@ -75,7 +75,7 @@ The plan was reviewed before design by reviewers who had no part in it and who w
    * - S1
      - tt, 30 mismatch samples, aim at 0.9 of final. Followers and replicas of 0.5 to 9 um\ :sup:`2` spread the landing of VN by 11 mV (34% in current), so about 8 of 30 samples overshoot by more than 10%.
      - serious
-     - The knees aim at a tenth of the final current, so their spread stays far below final. The landing is the floor on MN1, whose chain is a 48 um\ :sup:`2` PMOS copy of MP1 against one strong-inversion reference finger and the copy loop. Because MN1 is the diode side of the pair, an error of the floor moves the outputs by only about a third of it.
+     - The knees aim at a tenth of the final current, so their spread stays far below final. The landing is the floor on MN1, whose chain is a 48 um\ :sup:`2` PMOS copy of MP1 against one 2u/2u finger of the reference diode, fed from the copy loop. Because MN1 is the diode side of the pair, an error of the floor moves the outputs by only about a third of it.
      - project row enable_overshoot_lo_mismatch and _hi (30 fixed-seed samples at tt, every sample must hold); make startup-mismatch at ss_cold and ss, -40 C, 3.6 V (runs/startup-mismatch.md).
    * - S2
      - EN at ss_cold with VNO tied to VN while kicking. VNO's final value sits 11 mV below VN, so the sinks land at 1.37 of final.
@@ -85,15 +85,15 @@ The plan was reviewed before design by reviewers who had no part in it and who w
    * - S3
      - 5 uA range at tt. A copy small in area runs its pair at eight times the core's inversion level and reads 10% high; a copy small in current settles as slowly as the core.
      - serious
-     - kick_ref's pair is half the core's unit at half the current, cascoded like the core, with 59 rppd units and its own tap under unit 6, so both ranges track within -1.3 to +0.7% of tt over the corners and crossings. The kick mirrors hang on the start-up's own diode RP.
+     - kick_ref's pair is half the core's unit at half the current, cascoded like the core, with 59 rppd units and its own tap under unit 6. In the block runs made while designing it (not among the project's benches) both ranges tracked within -1.3 to +0.7% of tt over the corners, the crossings and tt at 2.2 V and 3.6 V. The kick mirrors hang on the start-up's own diode RP.
      - stability bench, overshoot_hi and settle_hi and the event disabled_range_change, every corner.
    * - S4
      - Every EN and the 1 ms ramp. The copy starts from zero each time, so it needs a seed that stops near a quarter of its final current and fires again if the copy falls back.
      - serious
-     - kick_ref's seeds push its VN, VCN, VP and VCP until a replica of its MN1 sees MN2 above about a quarter, and fire again whenever it falls below. The copy overshoots its final current by 1.7 to 4.9 times for a few hundred ns after the seeds stop, so the floor on MN1 waits for a capacitor charged by one reference finger.
+     - kick_ref's seeds push its VN, VCN, VP and VCP until a replica of its MN1 sees MN2 above about a quarter, and are gated by that sense, so they fire again if the copy falls back (not exercised by a run of its own). The copy overshoots its final current by 1.7 to 4.9 times for a few hundred ns after the seeds stop, so the floor on MN1 waits for a capacitor charged by one reference finger.
      - startup bench, 1 us and 1 ms ramps and EN, every corner, with lock detection; crossings at 2.2 V and 3.6 V (runs/crossings.md).
    * - C1
-     - ss, -40 C, 3.6 V, 500 nA range, first start-up: sinks at 2.53 times final after EN and after the disabled range change.
+     - ss, -40 C, 3.6 V, 500 nA range, first start-up: the sinks overshoot by 153% after EN and after the disabled range change.
      - serious
      - Second start-up (S1 to S4).
      - project rows overshoot_lo_ss_cold_3v6, overshoot_hi_ss_cold_3v6 and disabled_range_change_ss_cold_3v6 (stability bench at ss_cold with the supply at 3.6 V).

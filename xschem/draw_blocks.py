@@ -185,6 +185,8 @@ START_UP = {
         nmos("MB4", "BA", "LANDN", "VSS", "0.5u", "0.5u", 1),
         nmos("MIKN", "KI", "KB", "VSS", "0.5u", "0.5u", 1),
         pmos("MIKP", "KI", "KB", "VDD", "1u", "0.5u", 1),
+        cmim("CKB", "KB", "VSS", "3u", "3u", "about 10 ns edges, so kick_ref turns off cleanly"),
+        cmim("CKI", "KI", "VSS", "3u", "3u"),
         # sense: cascoded copies at 1/0.8 of a unit against one reference finger, so each trips at 0.8
         pmos("MSP", "SP", "VP", "VDD", "56.25u", "1u", 4, "VP copy, trips at 0.8 of final"),
         pmos("MSPC", "KP", "VCP", "SP", "2u", "0.5u", 1, "narrow, so the KP swing at release hardly moves VCP"),
