@@ -9,10 +9,13 @@ work=build/sweeps/$(basename "$record" .md)
 rm -rf "$work" && mkdir -p "$work" "$(dirname "$record")"
 
 # RUNS
+# signoff sim already runs mismatch samples side by side, so sampled runs go one after another;
+# run side by side they overload the cores and a 1 ms ramp passes ngspice's 30 minute limit
 for corner in $corners; do
   for bench in $benches; do
     signoff sim sweeps/crossings.toml "$bench" --corner "$corner" --samples "$samples" \
       --out "$work/$corner-$bench" > "$work/$corner-$bench.log" 2>&1 &
+    [ "$samples" = 0 ] || wait
   done
 done
 wait

@@ -203,6 +203,8 @@ START_UP = {
         # release latch: once LANDN starts to fall it drives the senses the rest of the way
         nmos("MLIN", "LAND", "LANDN", "VSS", "0.5u", "0.5u", 1),
         pmos("MLIP", "LAND", "LANDN", "VDD", "1u", "0.5u", 1),
+        cmim("CLN", "LANDN", "VSS", "3u", "3u", "slows the latch to about 10 ns"),
+        cmim("CLA", "LAND", "VSS", "3u", "3u"),
         pmos("MSPL", "KP", "LANDN", "SPL", "0.5u", "2u", 1, "weak, acts only once every sense has tripped"),
         pmos("MSPL2", "SPL", "ENB", "VDD", "0.5u", "2u", 1),
         nmos("MSNL", "KN", "LAND", "SNL", "0.5u", "2u", 1),

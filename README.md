@@ -77,16 +77,20 @@ Each output pin drives the next stage in the benches: the input of a cascoded sg
 | xschem/ | the seven leaf schematics, typed out by xschem/draw_blocks.py from its device tables |
 | spice/giebel_bias.spice | hand-written top level |
 | bench/ | one ngspice deck per bench, the load fixtures in bench/lib, and measure.py, which turns the currents a deck writes into figures |
-| signoff/ | the sign-off configuration, its copy of the locked limits, and the pending list |
+| signoff/ | the sign-off configurations (giebel_bias of kind models, bias_core of kind analog), their copies of the locked limits, and the pending list |
+| sweeps/ | the configuration with the crossing corners and the script behind make crossings and make startup-mismatch |
+| runs/ | records of the sweeps that run outside CI |
 | tests/ | tests of measure.py, their cases, and the planted faults |
 | doc/ | the design review table and the design failures |
 
 ## Commands
 
 - `make` netlists the schematics and runs the accuracy and supply benches at tt, which print every output current and the supply current.
-- `make test` netlists the schematics, runs the project's own tests and then `signoff run` on every configuration in signoff/. This is what CI runs (.ci/run).
+- `make test` netlists the schematics, runs the project's own tests and then `signoff run` on both configurations in signoff/. This is what CI runs (.ci/run).
 - `make sim BENCH=stability CORNER=ss_cold` runs one bench at one corner.
 - `make schematics` types the schematics out again after the device tables in xschem/draw_blocks.py change.
+- `make crossings` runs the accuracy, startup and stability benches once at each crossing of the specification's ranges (sweeps/crossings.toml) and writes runs/crossings.md.
+- `make startup-mismatch` runs the startup and stability benches with 30 fixed-seed mismatch samples at ss_cold and at ss, -40 C, 3.6 V and writes runs/startup-mismatch.md. Each startup sample at ss_cold takes about 8 minutes on one core, so the whole target takes well over an hour on 8 cores.
 
 ## Tools
 
