@@ -189,8 +189,8 @@ T {about 10 ns edges, so kick_ref turns off cleanly} -40 1050 0 0 0.2 0.2 {layer
 C {sg13g2_pr/cap_cmim.sym} 460 960 0 0 {name=CKI model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
 N 460 930 460 890 {lab=KI}
 C {lab_pin.sym} 460 890 0 1 {name=l75 lab=KI}
-N 460 990 460 1030 {lab=VSS}
-C {lab_pin.sym} 460 1030 0 1 {name=l76 lab=VSS}
+N 460 990 460 1030 {lab=VDD}
+C {lab_pin.sym} 460 1030 0 1 {name=l76 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 920 960 0 0 {name=MSP l=1u w=56.25u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 940 990 940 1030 {lab=SP}
 C {lab_pin.sym} 940 1030 0 1 {name=l77 lab=SP}
@@ -325,9 +325,9 @@ C {lab_pin.sym} 1520 1600 0 1 {name=l132 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 1840 1600 0 0 {name=CLN model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
 N 1840 1570 1840 1530 {lab=LANDN}
 C {lab_pin.sym} 1840 1530 0 1 {name=l133 lab=LANDN}
-N 1840 1630 1840 1670 {lab=VSS}
-C {lab_pin.sym} 1840 1670 0 1 {name=l134 lab=VSS}
-T {slows the latch to about 10 ns} 1800 1690 0 0 0.2 0.2 {layer=8}
+N 1840 1630 1840 1670 {lab=VDD}
+C {lab_pin.sym} 1840 1670 0 1 {name=l134 lab=VDD}
+T {slows the latch to about 10 ns, starts unlatched on a ramp} 1800 1690 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 2300 1600 0 0 {name=CLA model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
 N 2300 1570 2300 1530 {lab=LAND}
 C {lab_pin.sym} 2300 1530 0 1 {name=l135 lab=LAND}
