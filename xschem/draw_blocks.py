@@ -186,7 +186,7 @@ START_UP = {
         nmos("MIKN", "KI", "KB", "VSS", "0.5u", "0.5u", 1),
         pmos("MIKP", "KI", "KB", "VDD", "1u", "0.5u", 1),
         cmim("CKB", "KB", "VSS", "3u", "3u", "about 10 ns edges, so kick_ref turns off cleanly"),
-        cmim("CKI", "KI", "VDD", "3u", "3u"),
+        cmim("CKI", "KI", "VSS", "3u", "3u"),
         # sense: cascoded copies at 1/0.8 of a unit against one reference finger, so each trips at 0.8
         pmos("MSP", "SP", "VP", "VDD", "56.25u", "1u", 4, "VP copy, trips at 0.8 of final"),
         pmos("MSPC", "KP", "VCP", "SP", "2u", "0.5u", 1, "narrow, so the KP swing at release hardly moves VCP"),
@@ -203,8 +203,6 @@ START_UP = {
         # release latch: once LANDN starts to fall it drives the senses the rest of the way
         nmos("MLIN", "LAND", "LANDN", "VSS", "0.5u", "0.5u", 1),
         pmos("MLIP", "LAND", "LANDN", "VDD", "1u", "0.5u", 1),
-        cmim("CLN", "LANDN", "VDD", "3u", "3u", "slows the latch to about 10 ns, starts unlatched on a ramp"),
-        cmim("CLA", "LAND", "VSS", "3u", "3u"),
         pmos("MSPL", "KP", "LANDN", "SPL", "0.5u", "2u", 1, "weak, acts only once every sense has tripped"),
         pmos("MSPL2", "SPL", "ENB", "VDD", "0.5u", "2u", 1),
         nmos("MSNL", "KN", "LAND", "SNL", "0.5u", "2u", 1),

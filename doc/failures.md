@@ -88,5 +88,4 @@ The runs below were exploration transients on the schematic netlists (EN rise on
 - The 1 ms ramp stopped at ss_cold with a time step too small near 0.85 V of supply, when kick_ref's seed inverter switches. Fix: abstol=1e-14 in the simulator options of both configurations.
 - One of the 30 mismatch samples of the enable bench stopped with a time step too small 6 us after EN. The three senses crawled through the logic threshold together, so KB sat near 0.3 V for microseconds and half-powered kick_ref. Fix: a release latch that, once the NAND of the senses starts to fall, drives the senses the rest of the way. A first version keyed on KB latched at the EN edge itself and never kicked (1500% overshoot in that sample), so the latch is keyed on the NAND's output, which can only fall once every sense has tripped.
 - Run at the crossings, EN settling on the 500 nA range at ss, -40 C, 3.6 V took 5.01 us against 5 us. The outputs reached 0.97 of final within 3 us and then followed VCN, which the cascode knee had lifted 30 mV above its final value. Raising the floor's aim to 0.97 or 0.99 and a shorter floor delay each moved it by less than 0.03 us in exploration runs. Fix: the cascode knee followers were halved to twice the knee current, which gave 4.74 us there, 4.36 us at ss_cold and 0.1% overshoot at ff_hot in the same exploration runs.
-- With the release latch, other mismatch samples of the enable bench (3, 9 and 14 of 30) still stopped with a time step too small at the release, each at a different moment. Capacitors of 3u by 3u on KB, KI, LANDN and LAND cleared two of them, and the simulator option rshunt=1e12 (1 pA per volt from every node to ground, far below any current in the IP) cleared the third, which points at nodes that float while kick_ref switches off.
-
+- With the release latch, other mismatch samples of the enable bench (3, 9 and 14 of 30) still stopped with a time step too small at the release, each at a different moment. Capacitors of 3u by 3u on KB and KI cleared sample 14 and are kept. Capacitors on LANDN and LAND cleared sample 3, and the simulator option rshunt=1e12 (1 pA per volt from every node to ground) cleared sample 9, but with them two other samples stopped and the start from a 1 us supply ramp at tt went from 2.9 us to 9.4 us (with LANDN's capacitor to VSS the latch even closed on the ramp and the IP stayed off). Both were taken out again. Sample 3 stays open in signoff/pending; the release still needs a clean edge that the simulator takes in every sample.
