@@ -22,30 +22,39 @@ Giebel-Bias is a self-biased master bias current generator for the analog periph
 
 ## Results
 
-Figures from one whole `signoff run signoff/giebel_bias.toml` on the schematic. Nothing is drawn or extracted yet, so the rows that the specification marks extracted are shown on the schematic. Corners: tt is typical, 3.3 V, 27 C; ss_cold is slow, 2.2 V, -40 C with wcs resistors and caps; ff_hot is fast, 3.6 V, 125 C with bcs resistors and caps.
+Figures from one whole `signoff run signoff/giebel_bias.toml` in .ci/run on a clean clone of commit bbf1437, on the schematic. Nothing is drawn or extracted yet, so the rows that the specification marks extracted are shown on the schematic. Corners: tt is typical, 3.3 V, 27 C; ss_cold is slow, 2.2 V, -40 C with wcs resistors and caps; ff_hot is fast, 3.6 V, 125 C with bcs resistors and caps.
 
 | Row | Limit | Figure (worst) | Bench, corner | Status |
 |---|---|---|---|---|
-| Output current, 500 nA range, typical | 475 to 525 nA | 498.0 to 502.2 nA | accuracy, tt | met |
+| Output current, 500 nA range, typical | 475 to 525 nA | 497.9 to 502.2 nA | accuracy, tt | met |
 | Output current, 5 uA range, typical | 4.75 to 5.25 uA | 4.986 to 4.999 uA | accuracy, tt | met |
-| Output current, 500 nA range, corners | 250 to 1000 nA | 359.4 to 725.1 nA | accuracy, ss_cold and ff_hot | met |
+| Output current, 500 nA range, corners | 250 to 1000 nA | 359.3 to 725.1 nA | accuracy, ss_cold and ff_hot | met |
 | Output current, 5 uA range, corners | 2.5 to 10 uA | 3.602 to 7.541 uA | accuracy, ss_cold and ff_hot | met |
-| Line sensitivity, 500 nA range | below 2 %/V | 1.45 %/V | line, ff_hot | met |
+| Line sensitivity, 500 nA range | below 2 %/V | 1.46 %/V | line, ff_hot | met |
 | Line sensitivity, 5 uA range | below 2 %/V | 0.46 %/V | line, ss_cold | met |
-| Start-up to 5%, 500 nA range | 10 us | 6.26 us | startup, ss_cold | met |
-| Start-up to 5%, 5 uA range | 10 us | 3.83 us | startup, ss_cold | met |
-| Overshoot, 500 nA range | below 10% | 6.2% | stability, ss_cold (supply step) | met |
-| Overshoot, 5 uA range | below 10% | 5.2% | stability, ss_cold | met |
-| Settling to 1%, 500 nA range | 5 us | 7.03 us (tt 4.31 us, ff_hot 3.85 us) | stability, ss_cold (after EN) | open |
-| Settling to 1%, 5 uA range | 5 us | 4.08 us | stability, ss_cold (after EN) | met |
-| Output mismatch sigma, sources and sinks, 500 nA | below 3% | 1.89%, 1.75% | mismatch, tt, 30 samples | met |
-| Output mismatch sigma, sources and sinks, 5 uA | below 3% | 1.21%, 1.39% | mismatch, tt, 30 samples | met |
-| Supply current less outputs, 500 nA range | below 3 uA | 2.08 uA | supply, tt | met |
-| Supply current less outputs, 5 uA range | below 30 uA | 20.64 uA | supply, tt | met |
-| Power-down current | below 200 nA | 10.5 nA | supply, ff_hot | met |
+| Start-up to 5%, 500 nA range | 10 us | 5.05 us | startup, ss_cold | met |
+| Start-up to 5%, 5 uA range | 10 us | 0.77 us | startup, ss_cold | met |
+| Overshoot, 500 nA range | below 10% | 6.8% | stability, ss_cold | met |
+| Overshoot, 5 uA range | below 10% | 7.1% | stability, ss_cold | met |
+| Settling to 1%, 500 nA range | 5 us | 4.37 us | stability, ss_cold | met |
+| Settling to 1%, 5 uA range | 5 us | 1.16 us | stability, ss_cold | met |
+| Output mismatch sigma, sources and sinks, 500 nA | below 3% | 1.31%, 2.14% | mismatch, tt, 30 samples | met |
+| Output mismatch sigma, sources and sinks, 5 uA | below 3% | 1.43%, 1.12% | mismatch, tt, 30 samples | met |
+| Supply current less outputs, 500 nA range | below 3 uA | 2.02 uA | supply, tt | met |
+| Supply current less outputs, 5 uA range | below 30 uA | 20.01 uA | supply, tt | met |
+| Power-down current | below 200 nA | 15.3 nA | supply, ff_hot | met |
 | Model against transistors | below 3% | not built | | open |
 
-Every open row stands in signoff/pending with its reason.
+The project's own rows in the same run:
+
+| Row | Limit | Figure (worst) | Bench, corner | Status |
+|---|---|---|---|---|
+| Overshoot after EN with RANGE changed while disabled | below 10% | 0.12% | stability, every corner | met |
+| Overshoot after EN and the steps at ss, -40 C, 3.6 V, 500 nA and 5 uA | below 10% | 6.8%, 2.7% | stability, ss_cold at 3.6 V | met |
+| Overshoot with RANGE changed while disabled at ss, -40 C, 3.6 V | below 10% | 1.7% | stability, ss_cold at 3.6 V | met |
+| Overshoot after EN under mismatch, 500 nA and 5 uA | below 10% in every sample | 6.5%, 3.7% in 29 of 30 samples; sample 3 stops in the simulator | enable, tt, 30 samples | open |
+
+The crossings (ss at -40 C and 3.6 V, ff at 125 C and 2.2 V, ss with bcs passives, ff with wcs passives) meet every row that applies there, with EN settling of at most 4.75 us and overshoot of at most 7.3% (runs/crossings.md, commit 1405d78, before the small caps on KB and KI). Every open row stands in signoff/pending with its reason.
 
 ## Design
 
