@@ -54,7 +54,7 @@ The project's own rows in the same run:
 | Overshoot with RANGE changed while disabled at ss, -40 C, 3.6 V | below 10% | 1.7% | stability, ss_cold at 3.6 V | met |
 | Overshoot after EN under mismatch, 500 nA and 5 uA | below 10% in every sample | 6.5%, 3.7% in 29 of 30 samples; sample 3 stops in the simulator | enable, tt, 30 samples | open |
 
-The crossings (ss at -40 C and 3.6 V, ff at 125 C and 2.2 V, ss with bcs passives, ff with wcs passives) meet every row that applies there, with EN settling of at most 4.75 us and overshoot of at most 7.3% (runs/crossings.md, commit 1405d78, before the small caps on KB and KI). Every open row stands in signoff/pending with its reason.
+The crossings (ss at -40 C and 3.6 V, ff at 125 C and 2.2 V, ss with bcs passives, ff with wcs passives) meet every row that applies there, with EN settling of at most 4.75 us and overshoot in the binding rows of at most 6.8% (runs/crossings.md, commit 1405d78, before the small caps on KB and KI). Every open row stands in signoff/pending with its reason.
 
 ## Design
 
