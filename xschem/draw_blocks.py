@@ -49,6 +49,14 @@ def wire(name, a, b, c, note=""):
     return ("cpar", name, {"c0": a, "c1": b}, f"model=cparasitic C={c} spiceprefix=X", note)
 
 
+def finger_stack(kind, name, top, gate, bottom, note=""):
+    # one 2u/2u finger as 4 in series of 4 in parallel: same current, a quarter of the mismatch
+    nodes = [top, f"{name}X1", f"{name}X2", f"{name}X3", bottom]
+    make = nmos if kind == "nmos" else pmos
+    return [make(f"{name}{k + 1}", nodes[k], gate, nodes[k + 1], "8u", "2u", 4, note if k == 0 else "")
+            for k in range(4)]
+
+
 def string(prefix, units, tap, top, length, note=""):
     """A resistor string of equal rppd units from top to VSS with a named tap."""
     devices = []
@@ -190,15 +198,15 @@ START_UP = {
         # sense: cascoded copies at 1/0.8 of a unit against one reference finger, so each trips at 0.8
         pmos("MSP", "SP", "VP", "VDD", "56.25u", "1u", 4, "VP copy, trips at 0.8 of final"),
         pmos("MSPC", "KP", "VCP", "SP", "2u", "0.5u", 1, "narrow, so the KP swing at release hardly moves VCP"),
-        nmos("MSPT", "KP", "RB", "VSS", "2u", "2u", 1, "one reference finger"),
+        *finger_stack("nmos", "MSPT", "KP", "RB", "VSS", "one reference finger, 4x4 for matching"),
         nmos("MSPR", "KP", "ENB", "VSS", "0.5u", "0.5u", 1),
         nmos("MSN", "SN", "VN", "VSS", "62.5u", "0.5u", 6, "VN copy"),
         nmos("MSNC", "KN", "VCN", "SN", "2u", "0.5u", 1),
-        pmos("MSNT", "KN", "RP", "VDD", "2u", "2u", 1),
+        *finger_stack("pmos", "MSNT", "KN", "RP", "VDD"),
         pmos("MSNR", "KN", "ENA", "VDD", "0.5u", "0.5u", 1),
         nmos("MSO", "SO", "VNO", "VSS", "50u", "2.8u", 2, "VNO copy at the sink length"),
         nmos("MSOC", "KO", "VCN", "SO", "2u", "0.5u", 1),
-        pmos("MSOT", "KO", "RP", "VDD", "2u", "2u", 1),
+        *finger_stack("pmos", "MSOT", "KO", "RP", "VDD"),
         pmos("MSOR", "KO", "ENA", "VDD", "0.5u", "0.5u", 1),
         # release latch: once LANDN starts to fall it drives the senses the rest of the way
         nmos("MLIN", "LAND", "LANDN", "VSS", "0.5u", "0.5u", 1),
@@ -232,7 +240,7 @@ START_UP = {
         # VN floor: MN1 carries at least 0.94 of the final current, fed forward from a copy of MP1
         pmos("MFC", "FCS", "VP", "VDD", "47.87u", "1u", 3, "MP1 copy at 1/0.94 of half a unit"),
         pmos("MFCC", "FF", "VCP", "FCS", "23.94u", "0.5u", 2),
-        nmos("MFA", "FF1", "RB", "VSS", "2u", "2u", 1, "aim, one reference finger"),
+        *finger_stack("nmos", "MFA", "FF1", "RB", "VSS", "aim, one reference finger, 4x4 for matching"),
         nmos("MFAC", "FF", "VCN", "FF1", "4u", "0.5u", 1),
         pmos("MFD", "FF", "FF", "VDD", "2u", "1u", 1, "shortfall of MP1 below the aim"),
         pmos("MFP", "FV", "FF", "VDD", "4u", "1u", 2, "twice the half-size shortfall into VN"),
