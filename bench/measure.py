@@ -132,12 +132,12 @@ def event_figures(time, columns, event, range_name, settle_tail=1e-6):
     return worst, finals
 
 
-def locked(finals, reference, range_name):
-    """True when an output ends away from the reference or the reference is out of its window."""
+def locked(finals, reference, range_name, tolerance=0.05):
+    """True when an output or the reference is out of its window, or an output ends away from the reference."""
     low, high = (factor * TYPICAL[range_name] for factor in CORNER_WINDOW)
     for output, final in finals.items():
         ref = reference[output]
-        if not low <= ref <= high or abs(final - ref) > 0.05 * ref:
+        if not low <= ref <= high or not low <= final <= high or abs(final - ref) > tolerance * ref:
             return True
     return False
 
@@ -170,7 +170,7 @@ def command_startup(args):
         for event in events:
             worst, finals = event_figures(time, columns, event, range_name)
             t5 = worst["t5"] * 1e6
-            if locked(finals, reference, range_name):
+            if locked(finals, reference, range_name, args.tolerance):
                 print(f"locked_{RANGE_SUFFIX[range_name]}_{event['name']} = 1")
                 t5 = LOCK_TIME_US
             for name in figure_names("t", range_name, event):
@@ -204,6 +204,13 @@ def command_mismatch(args):
             print(f"{kind}_{RANGE_SUFFIX[range_name]} = {(first - second) / mean * 100:.4g}")
 
 
+def tolerance(text):
+    value = float(text)
+    if not 0 < value < 1:
+        raise argparse.ArgumentTypeError(f"tolerance {text} is not between 0 and 1")
+    return value
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -217,6 +224,8 @@ def main(argv=None):
     startup = commands.add_parser("startup")
     startup.add_argument("--event", action="append", required=True)
     startup.add_argument("--reference", required=True)
+    startup.add_argument("--tolerance", type=tolerance, default=0.05,
+                         help="how far an event may settle from the reference, as a fraction")
 
     stability = commands.add_parser("stability")
     stability.add_argument("--event", action="append", required=True)

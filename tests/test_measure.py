@@ -151,6 +151,21 @@ def test_reference_outside_its_window_is_a_lock():
     assert measure.locked({"src0": 540e-9}, {"src0": 500e-9}, "low")
 
 
+def test_tolerance_for_separate_parts():
+    assert measure.locked({"src0": 400e-9}, {"src0": 500e-9}, "low")
+    assert not measure.locked({"src0": 400e-9}, {"src0": 500e-9}, "low", 0.3)
+    assert not measure.locked({"src0": 500e-9}, {"src0": 400e-9}, "low", 0.3)
+    assert measure.locked({"src0": 200e-9}, {"src0": 500e-9}, "low", 0.7)
+    assert measure.locked({"src0": 2e-12}, {"src0": 500e-9}, "low", 0.3)
+
+
+def test_tolerance_must_parse(tmp_path):
+    for text in ["0", "-0.1", "1.5", "x"]:
+        with pytest.raises(SystemExit):
+            measure.main(["startup", "--data", str(tmp_path / "c.dat"), "--reference", "ramp",
+                          "--event", "ramp:fast:1e-6:20e-6", "--tolerance", text])
+
+
 # MISMATCH
 def test_mismatch_sign_and_size(tmp_path, capsys):
     time = [0.0, 1e-6, 2e-6]

@@ -89,3 +89,8 @@ The runs below were exploration transients on the schematic netlists (EN rise on
 - One of the 30 mismatch samples of the enable bench stopped with a time step too small 6 us after EN. The three senses crawled through the logic threshold together, so KB sat near 0.3 V for microseconds and half-powered kick_ref. Fix: a release latch that, once the NAND of the senses starts to fall, drives the senses the rest of the way. A first version keyed on KB latched at the EN edge itself and never kicked (1500% overshoot in that sample), so the latch is keyed on the NAND's output, which can only fall once every sense has tripped.
 - Run at the crossings, EN settling on the 500 nA range at ss, -40 C, 3.6 V took 5.01 us against 5 us. The outputs reached 0.97 of final within 3 us and then followed VCN, which the cascode knee had lifted 30 mV above its final value. Raising the floor's aim to 0.97 or 0.99 and a shorter floor delay each moved it by less than 0.03 us in exploration runs. Fix: the cascode knee followers were halved to twice the knee current, which gave 4.74 us there, 4.36 us at ss_cold and 0.1% overshoot at ff_hot in the same exploration runs.
 - With the release latch, other mismatch samples of the enable bench (3, 9 and 14 of 30) still stopped with a time step too small at the release, each at a different moment. Capacitors of 3u by 3u on KB and KI cleared sample 14 and are kept. Capacitors on LANDN and LAND cleared sample 3, and the simulator option rshunt=1e12 (1 pA per volt from every node to ground) cleared sample 9, but with them two other samples stopped and the start from a 1 us supply ramp at tt went from 2.9 us to 9.4 us (with LANDN's capacitor to VSS the latch even closed on the ramp and the IP stayed off). Both were taken out again. Sample 3 stays open in signoff/pending; the release still needs a clean edge that the simulator takes in every sample.
+- The cause of sample 3 was not the simulator. Its PMOS sense sat almost exactly at its threshold with the loop at its final current, so KP crawled through the NAND's threshold for over a microsecond and the latch regenerated from that slow edge. Each sense threshold, and the floor's aim, was one 2u/2u finger of the reference diode (about 10% sigma in current for the NMOS), against a release margin of 20%. Fix: each threshold and the floor's aim is a stack of four in series of four 2u/2u fingers in parallel, which carries one finger's current at a quarter of its mismatch. With it all 30 samples of the enable bench run at tt (signoff sim enable --corner tt on commit b8325d2, 7.6% and 0.65% worst), and the release latch, CKB and CKI stay as they are.
+
+## Lock check across separate parts
+The first run of make startup-mismatch flagged a lock in nearly every sample at ss_cold, on the 1 ms ramp and on EN. None was a lock. The startup bench runs each event on its own instance and compares its settled outputs with the 1 us ramp's instance within 5%, which holds on nominal devices, where the instances are identical. Under mismatch each instance is a separate part, and the settled outputs of two parts differed by 5.2% (sigma) and 16.5% at most.
+Fix: measure.py takes a tolerance for that comparison, and every event's own outputs must also sit in the corner window. The sweep runs the startup deck as a bench of its own (startup_parts in sweeps/crossings.toml) with a tolerance of 30%, while CI keeps 5% on nominal devices.
