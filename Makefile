@@ -51,7 +51,7 @@ crossings: netlist
 	sweeps/sweep.sh runs/crossings.md "Crossings" 0 "accuracy startup stability" "ss_cold_3v6 ff_hot_2v2 ss_cold_bcs ff_hot_wcs"
 
 startup-mismatch: netlist
-	sweeps/sweep.sh runs/startup-mismatch.md "Start-up under mismatch" 30 "startup_parts stability" "ss_cold ss_cold_3v6"
+	sweeps/sweep.sh runs/startup-mismatch.md "Start-up under mismatch" 30 "startup_parts enable" "ss_cold ss_cold_3v6"
 
 clean:
 	rm -rf build

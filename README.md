@@ -99,7 +99,7 @@ Each output pin drives the next stage in the benches: the input of a cascoded sg
 - `make sim BENCH=stability CORNER=ss_cold` runs one bench at one corner.
 - `make schematics` types the schematics out again after the device tables in xschem/draw_blocks.py change.
 - `make crossings` runs the accuracy, startup and stability benches once at each crossing of the specification's ranges (sweeps/crossings.toml) and writes runs/crossings.md.
-- `make startup-mismatch` runs the startup and stability benches with 30 fixed-seed mismatch samples at ss_cold and at ss, -40 C, 3.6 V and writes runs/startup-mismatch.md. Each startup sample at ss_cold takes about 8 minutes on one core, so the whole target takes well over an hour on 8 cores.
+- `make startup-mismatch` runs the startup deck (as startup_parts, which allows for the spread between separate parts) and the enable bench with 30 fixed-seed mismatch samples at ss_cold and at ss, -40 C, 3.6 V and writes runs/startup-mismatch.md. The enable bench gives the overshoot and settling after EN and after the disabled range change; the stability bench would add the supply steps at about 40 minutes a corner. Each startup sample at ss_cold takes about 8 minutes on one core, so the whole target takes over an hour on 8 cores.
 
 ## Tools
 
