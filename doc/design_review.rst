@@ -75,7 +75,7 @@ The plan was reviewed before design by reviewers who had no part in it and who w
    * - S1
      - tt, 30 mismatch samples, aim at 0.9 of final. Followers and replicas of 0.5 to 9 um\ :sup:`2` spread the landing of VN by 11 mV (34% in current), so about 8 of 30 samples overshoot by more than 10%.
      - serious
-     - The knees aim at a tenth of the final current, so their spread stays far below final. The landing is the floor on MN1, whose chain is a 48 um\ :sup:`2` PMOS copy of MP1 against one 2u/2u finger of the reference diode, fed from the copy loop. Because MN1 is the diode side of the pair, an error of the floor moves the outputs by only about a third of it.
+     - The knees aim at a tenth of the final current, so their spread stays far below final. The landing is the floor on MN1, whose chain is a 48 um\ :sup:`2` PMOS copy of MP1 against one finger's current of the reference diode, drawn as four in series of four 2u/2u fingers in parallel so that its mismatch is a quarter of one finger's. The three release thresholds are drawn the same way, because with single fingers one enable sample in 30 sat at its threshold at the final current and released on a slow edge. Because MN1 is the diode side of the pair, an error of the floor moves the outputs by only about a third of it.
      - project row enable_overshoot_lo_mismatch and _hi (30 fixed-seed samples at tt, every sample must hold); make startup-mismatch at ss_cold and ss, -40 C, 3.6 V (runs/startup-mismatch.md).
    * - S2
      - EN at ss_cold with VNO tied to VN while kicking. VNO's final value sits 11 mV below VN, so the sinks land at 1.37 of final.
