@@ -11,7 +11,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= accuracy
 
-.PHONY: all netlist schematics retype sim test unit signoff crossings startup-mismatch clean
+.PHONY: all netlist schematics retype layout rule-margins layout-plot sim test unit signoff crossings startup-mismatch clean
 
 all: netlist
 	signoff sim $(CONFIG) accuracy --corner tt
@@ -21,6 +21,22 @@ schematics:
 	$(PYTHON) xschem/draw_blocks.py
 
 netlist: $(NETLISTS)
+
+# drawn core, written into build/layout (never committed)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/bias_core.gds
+
+build/layout/bias_core.gds: layout/bias_core.tcl
+	@mkdir -p build/layout
+	PYTHON=$(PYTHON) magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout.log 2>&1 \
+	  || { cat build/layout.log; exit 1; }
+	@test -s $@ || { cat build/layout.log; echo "no layout written"; exit 1; }
+
+rule-margins: layout
+	$(PYTHON) layout/rule_margins.py build/layout/bias_core.gds bias_core
+
+layout-plot: layout
+	$(PYTHON) doc/plot_layout.py build/layout/bias_core.gds bias_core doc/bias_core_layout.png
 
 # schematics typed out again into build/sch, which signoff compares with the committed ones
 retype:
@@ -38,13 +54,13 @@ sim: netlist
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist retype
+signoff: netlist retype layout
 	@echo '--- open items (signoff/pending)'
 	@cat signoff/pending
 	signoff run $(CONFIG)
 	signoff run signoff/bias_core.toml
 
-test: netlist unit signoff
+test: netlist layout unit rule-margins signoff
 
 # longer sweeps, outside CI; each writes its record into runs/
 crossings: netlist

@@ -328,48 +328,3 @@ C {lab_pin.sym} 2300 2170 0 1 {name=l127 lab=VP}
 N 2300 2270 2300 2310 {lab=VN}
 C {lab_pin.sym} 2300 2310 0 1 {name=l128 lab=VN}
 T {12 fF, VN on the bottom plate} 2260 2330 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 0 2560 0 0 {name=CWP model=cparasitic C=30f spiceprefix=X}
-N 0 2530 0 2490 {lab=VP}
-C {lab_pin.sym} 0 2490 0 1 {name=l129 lab=VP}
-N 0 2590 0 2630 {lab=VDD}
-C {lab_pin.sym} 0 2630 0 1 {name=l130 lab=VDD}
-T {VP routing shielded to VDD} -40 2650 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 460 2560 0 0 {name=CWPX model=cparasitic C=2f spiceprefix=X}
-N 460 2530 460 2490 {lab=VP}
-C {lab_pin.sym} 460 2490 0 1 {name=l131 lab=VP}
-N 460 2590 460 2630 {lab=VSS}
-C {lab_pin.sym} 460 2630 0 1 {name=l132 lab=VSS}
-T {VP cross-rail wiring} 420 2650 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 920 2560 0 0 {name=CWN model=cparasitic C=30f spiceprefix=X}
-N 920 2530 920 2490 {lab=VN}
-C {lab_pin.sym} 920 2490 0 1 {name=l133 lab=VN}
-N 920 2590 920 2630 {lab=VSS}
-C {lab_pin.sym} 920 2630 0 1 {name=l134 lab=VSS}
-T {VN routing shielded to VSS} 880 2650 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 1380 2560 0 0 {name=CWS model=cparasitic C=20f spiceprefix=X}
-N 1380 2530 1380 2490 {lab=VS}
-C {lab_pin.sym} 1380 2490 0 1 {name=l135 lab=VS}
-N 1380 2590 1380 2630 {lab=VSS}
-C {lab_pin.sym} 1380 2630 0 1 {name=l136 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1840 2560 0 0 {name=CWCP model=cparasitic C=20f spiceprefix=X}
-N 1840 2530 1840 2490 {lab=VCP}
-C {lab_pin.sym} 1840 2490 0 1 {name=l137 lab=VCP}
-N 1840 2590 1840 2630 {lab=VDD}
-C {lab_pin.sym} 1840 2630 0 1 {name=l138 lab=VDD}
-C {sg13g2_pr/cap_cpara.sym} 2300 2560 0 0 {name=CWCN model=cparasitic C=20f spiceprefix=X}
-N 2300 2530 2300 2490 {lab=VCN}
-C {lab_pin.sym} 2300 2490 0 1 {name=l139 lab=VCN}
-N 2300 2590 2300 2630 {lab=VSS}
-C {lab_pin.sym} 2300 2630 0 1 {name=l140 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 2880 0 0 {name=CPLP model=cparasitic C=58f spiceprefix=X}
-N 0 2850 0 2810 {lab=VDD}
-C {lab_pin.sym} 0 2810 0 1 {name=l141 lab=VDD}
-N 0 2910 0 2950 {lab=VSS}
-C {lab_pin.sym} 0 2950 0 1 {name=l142 lab=VSS}
-T {CP bottom plate, 74 aF/um2} -40 2970 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 460 2880 0 0 {name=CPLC model=cparasitic C=1f spiceprefix=X}
-N 460 2850 460 2810 {lab=VN}
-C {lab_pin.sym} 460 2810 0 1 {name=l143 lab=VN}
-N 460 2910 460 2950 {lab=VSS}
-C {lab_pin.sym} 460 2950 0 1 {name=l144 lab=VSS}
-T {CC bottom plate, 74 aF/um2} 420 2970 0 0 0.2 0.2 {layer=8}

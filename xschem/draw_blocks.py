@@ -93,14 +93,6 @@ BIAS_CORE = {
         cmim("CP", "VP", "VDD", "28u", "28u", "EN settling against step overshoot, VDD on the bottom plate"),
         cmim("CN", "VN", "VSS", "34u", "34u", "EN settling against step overshoot, VSS on the bottom plate"),
         cmim("CC", "VP", "VN", "2.8u", "2.8u", "12 fF, VN on the bottom plate"),
-        wire("CWP", "VP", "VDD", "30f", "VP routing shielded to VDD"),
-        wire("CWPX", "VP", "VSS", "2f", "VP cross-rail wiring"),
-        wire("CWN", "VN", "VSS", "30f", "VN routing shielded to VSS"),
-        wire("CWS", "VS", "VSS", "20f"),
-        wire("CWCP", "VCP", "VDD", "20f"),
-        wire("CWCN", "VCN", "VSS", "20f"),
-        wire("CPLP", "VDD", "VSS", "58f", "CP bottom plate, 74 aF/um2"),
-        wire("CPLC", "VN", "VSS", "1f", "CC bottom plate, 74 aF/um2"),
     ],
 }
 

@@ -87,20 +87,22 @@ Each output pin drives the next stage in the benches: the input of a cascoded sg
 | spice/giebel_bias.spice | hand-written top level |
 | bench/ | one ngspice deck per bench, the load fixtures in bench/lib, and measure.py, which turns the currents a deck writes into figures |
 | signoff/ | the sign-off configurations (giebel_bias of kind models, bias_core of kind analog), their copies of the locked limits, and the pending list |
+| layout/ | the Magic script that draws bias_core, and rule_margins.py, which measures LU.b and the wide-metal spacing on the drawn layout |
 | sweeps/ | the configuration with the crossing corners and the script behind make crossings and make startup-mismatch |
 | runs/ | records of the sweeps that run outside CI |
-| tests/ | tests of measure.py, their cases, and the planted faults |
-| doc/ | the design review table and the design failures |
+| tests/ | tests of measure.py and rule_margins.py, and the planted faults |
+| doc/ | the design review table, the design failures, and the layout picture with the script that renders it |
 
 ## Commands
 
 - `make` netlists the schematics and runs the accuracy and supply benches at tt, which print every output current and the supply current.
 - `make test` netlists the schematics, runs the project's own tests and then `signoff run` on both configurations in signoff/. This is what CI runs (.ci/run).
 - `make sim BENCH=stability CORNER=ss_cold` runs one bench at one corner.
+- `make layout` draws bias_core into build/layout/bias_core.gds, `make rule-margins` prints the LU.b and wide-metal margins of that layout, and `make layout-plot` renders doc/bias_core_layout.png.
 - `make schematics` types the schematics out again after the device tables in xschem/draw_blocks.py change.
 - `make crossings` runs the accuracy, startup and stability benches once at each crossing of the specification's ranges (sweeps/crossings.toml) and writes runs/crossings.md.
 - `make startup-mismatch` runs the startup deck (as startup_parts, which allows for the spread between separate parts) and the enable bench with 30 fixed-seed mismatch samples at ss_cold and at ss, -40 C, 3.6 V and writes runs/startup-mismatch.md. The enable bench gives the overshoot and settling after EN and after the disabled range change; the stability bench would add the supply steps at about 40 minutes a corner. Each startup sample at ss_cold takes about 8 minutes on one core, so the whole target takes over an hour on 8 cores.
 
 ## Tools
 
-The project needs ngspice, xschem, Python 3 with pytest, make, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command that runs the benches at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice, xschem, Magic, the KLayout Python module, Python 3 with pytest, make, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command that runs the benches at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
