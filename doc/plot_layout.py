@@ -5,6 +5,9 @@ import sys
 
 import klayout.lay as lay
 
+# the caps' plates and the upper metals cover the arrays, so only their outlines are drawn
+OUTLINED = {(36, 0), (129, 0), (50, 0), (66, 0), (67, 0), (125, 0), (126, 0)}  # MIM, Vmim, Metal4, Via4, Metal5, TopVia1, TopMetal1
+
 LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 
@@ -22,6 +25,13 @@ def main():
         sys.exit(f"no cell {cell} in {gds}")
     view.select_cell(layout.cell(cell).cell_index(), 0)
     view.load_layer_props(LAYER_PROPERTIES)
+    layer = view.begin_layers()
+    while not layer.at_end():
+        properties = layer.current().dup()
+        if (properties.source_layer, properties.source_datatype) in OUTLINED:
+            properties.dither_pattern = 1
+        view.set_layer_properties(layer, properties)
+        layer.next()
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
