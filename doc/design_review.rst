@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it and who worked concrete failing cases through it by hand. A second review of the plan added three cases, marked R2 below. The start-up was then redesigned after runs at the crossings, and a review of that change added four cases, marked S, and the crossing cases themselves, marked C. The table keeps each case, what changed, and the bench that shows it. Bench figures are from one whole signoff run of signoff/giebel_bias.toml on the schematic unless a row names another run.
+The plan was reviewed before design by reviewers who had no part in it and who worked concrete failing cases through it by hand. A second review of the plan added three cases, marked R2 below. The start-up was then redesigned after runs at the crossings, and a review of that change added four cases, marked S, and the crossing cases themselves, marked C. The table keeps each case, what changed, and the bench that shows it. Bench figures are from one whole signoff run of signoff/giebel_bias.toml unless a row names another run; runs before the core was drawn were on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -45,8 +45,8 @@ The plan was reviewed before design by reviewers who had no part in it and who w
    * - 7
      - The Metal5 bottom plate of a cap_cmim couples VP to VSS wiring under it.
      - minor
-     - Plate assignment as in case 4, and the schematics carry the plate parasitics as cparasitic elements.
-     - stability bench, extracted core (not drawn yet, listed as pending).
+     - Plate assignment as in case 4. bias_core is drawn (layout/bias_core.tcl) with VDD on CP's bottom plate and VSS on CN's, and every bench runs on its extraction. The extraction still gives VP 7 fF to the substrate and VN 6 fF to VDD, from the routing, and the PMOS well was carried on under the VP tracks to keep the first of these down.
+     - stability bench on the extracted core, steps from 3.3 V at every corner (figures in the README).
    * - 8
      - The specified step from 3.3 V was never judged at ss_cold or ff_hot.
      - minor

@@ -94,3 +94,7 @@ The runs below were exploration transients on the schematic netlists (EN rise on
 ## Lock check across separate parts
 The first run of make startup-mismatch flagged a lock in nearly every sample at ss_cold, on the 1 ms ramp and on EN. None was a lock. The startup bench runs each event on its own instance and compares its settled outputs with the 1 us ramp's instance within 5%, which holds on nominal devices, where the instances are identical. Under mismatch each instance is a separate part, and the settled outputs of two parts differed by 5.2% (sigma) and 16.5% at most.
 Fix: measure.py takes a tolerance for that comparison, and every event's own outputs must also sit in the corner window. The sweep runs the startup deck as a bench of its own (startup_parts in sweeps/crossings.toml) with a tolerance of 30%, while CI keeps 5% on nominal devices.
+
+## Extracted core and the supply steps
+With bias_core drawn and extracted, the overshoot after the 200 mV supply steps on the 500 nA range rose from 6.8% to 9.3% at ss_cold, and from 5.0% to 6.9% at tt (signoff sim stability on the first drawn core). The extraction gives VP 8.6 fF to the substrate and VN 5.9 fF to VDD, where the schematic's estimates had 2 fF and none, and a step moves each gate against its own rail by that share of CP or CN. The same caps added to the schematic gave 8.1% at ss_cold, so about half of the rise comes from the routing, and the rest from couplings inside the arrays (VN to VS and D2N, D2P to VP) and the drawn junctions.
+Fix: the PMOS well runs on under the VP tracks to the VP spine, which moved 1.5 fF of VP's coupling from the substrate to VDD and brought ss_cold to 9.0% (signoff sim stability on the layout of commit e74c0dd), and 8.9% at the crossing with bcs passives. The row stays met with less margin than on the schematic.
