@@ -15,7 +15,7 @@ The plan was reviewed before design by reviewers who had no part in it and who w
    * - 1
      - EN rise or supply ramp with the clamps leaving VCN at 0 V. A kick on VN alone cannot start the loop through dead NMOS cascodes, so the loop locks at zero current.
      - serious
-     - The start-up moves VP, VN, VNO, VCP and VCN together, and it ends only when cascoded copies of VP (through VCP), VN and VNO (through VCN) have each passed 0.8 of the final current, so it cannot let go while a cascode gate is dead.
+     - The start-up moves VP, VN, VNO, VCP and VCN together, and it ends only when cascoded copies of VP (through VCP), VN and VNO (through VCN) have each passed 0.6 of the final current, so it cannot let go while a cascode gate is dead.
      - startup bench, 1 us ramp, 1 ms ramp and EN, every corner, both ranges. An event whose outputs end away from the 1 us ramp's settled current, or whose reference lies outside 0.5 to 2 times typical, prints 1000 us and fails.
    * - 2
      - Sinks copied from MN1 on VN carry the start-up kick, about 5 uA on the 500 nA range.

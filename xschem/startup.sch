@@ -191,7 +191,7 @@ N 460 930 460 890 {lab=KI}
 C {lab_pin.sym} 460 890 0 1 {name=l75 lab=KI}
 N 460 990 460 1030 {lab=VSS}
 C {lab_pin.sym} 460 1030 0 1 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 920 960 0 0 {name=MSP l=1u w=56.25u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 920 960 0 0 {name=MSP l=1u w=75u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 940 990 940 1030 {lab=SP}
 C {lab_pin.sym} 940 1030 0 1 {name=l77 lab=SP}
 N 900 960 860 960 {lab=VP}
@@ -200,7 +200,7 @@ N 940 930 940 890 {lab=VDD}
 C {lab_pin.sym} 940 890 0 1 {name=l79 lab=VDD}
 N 940 960 1060 960 {lab=VDD}
 C {lab_pin.sym} 1060 960 0 1 {name=l80 lab=VDD}
-T {VP copy, trips at 0.8 of final} 880 1050 0 0 0.2 0.2 {layer=8}
+T {VP copy, trips at 0.6 of final so the node swings fast} 880 1050 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1380 960 0 0 {name=MSPC l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1400 990 1400 1030 {lab=KP}
 C {lab_pin.sym} 1400 1030 0 1 {name=l81 lab=KP}
@@ -257,7 +257,7 @@ N 940 1310 940 1350 {lab=VSS}
 C {lab_pin.sym} 940 1350 0 1 {name=l103 lab=VSS}
 N 940 1280 1060 1280 {lab=VSS}
 C {lab_pin.sym} 1060 1280 0 1 {name=l104 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1380 1280 0 0 {name=MSN l=0.5u w=62.5u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1380 1280 0 0 {name=MSN l=0.5u w=83.33u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1400 1250 1400 1210 {lab=SN}
 C {lab_pin.sym} 1400 1210 0 1 {name=l105 lab=SN}
 N 1360 1280 1320 1280 {lab=VN}
@@ -321,7 +321,7 @@ N 1400 1570 1400 1530 {lab=VDD}
 C {lab_pin.sym} 1400 1530 0 1 {name=l131 lab=VDD}
 N 1400 1600 1520 1600 {lab=VDD}
 C {lab_pin.sym} 1520 1600 0 1 {name=l132 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1840 1600 0 0 {name=MSO l=2.8u w=50u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1840 1600 0 0 {name=MSO l=2.8u w=66.67u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1860 1570 1860 1530 {lab=SO}
 C {lab_pin.sym} 1860 1530 0 1 {name=l133 lab=SO}
 N 1820 1600 1780 1600 {lab=VNO}

@@ -60,7 +60,7 @@ The crossings (ss at -40 C and 3.6 V, ff at 125 C and 2.2 V, ss with bcs passive
 
 MN1 and the eight MN2 units are 100u/0.5u each, the PMOS mirror and every output copy of VP is a 90u/1u unit, every sink is an 80u/2.8u unit, and the resistor is 29 rppd units of 1u by 14.5u with the 5 uA tap under unit 3. CP is 28u by 28u and CN 34u by 34u of cap_cmim. The cascode gates VCN and VCP come from half-size copies of the loop current into self-cascode diodes. Their headroom grows with current, so MNC1 and MPC2, which sit on the diode sides of the loop, may leave saturation at the hot corner. That costs nothing, because VN and VP are set by MN1 and MP2.
 
-The start-up runs from EN until cascoded copies of VP, VN and VNO each pass 0.8 of their final current. Its reference comes from kick_ref, a half-size copy of the loop with its own seeds and its own RANGE tap. The copy runs only while the kick is on and sinks four times the loop's final current from the start-up's diode RP, and every aim in the start-up is a whole finger of that diode, so the landing tracks the loop over process, temperature, supply and RANGE.
+The start-up runs from EN until cascoded copies of VP, VN and VNO each pass 0.6 of their final current. Its reference comes from kick_ref, a half-size copy of the loop with its own seeds and its own RANGE tap. The copy runs only while the kick is on and sinks four times the loop's final current from the start-up's diode RP, and every aim in the start-up is a whole finger of that diode, so the landing tracks the loop over process, temperature, supply and RANGE.
 - Weak-inversion followers (knees) pull VP, VN and VNO to where the loop would carry a tenth of its final current, and VCP and VCN to half their diode current. A tenth is far enough below final that the knees' own mismatch does not matter, and at the final operating point they carry almost nothing.
 - The landing is a feed-forward floor on MN1. It injects the shortfall of a copy of MP1 below 0.94 of the final current, so the loop cannot stay below 0.94 and the floor adds nothing once the loop is above it. VP and the sinks then settle as diodes on MN2 and MR.
 - The floor waits for a small capacitor charged by one reference finger, because the copy overshoots its own final current for a few hundred ns after its seeds let go.

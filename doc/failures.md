@@ -98,3 +98,7 @@ Fix: measure.py takes a tolerance for that comparison, and every event's own out
 ## Extracted core and the supply steps
 With bias_core drawn and extracted, the overshoot after the 200 mV supply steps on the 500 nA range rose from 6.8% to 9.3% at ss_cold, and from 5.0% to 6.9% at tt (signoff sim stability on the first drawn core). The extraction gives VP 8.6 fF to the substrate and VN 5.9 fF to VDD, where the schematic's estimates had 2 fF and none, and a step moves each gate against its own rail by that share of CP or CN. The same caps added to the schematic gave 8.1% at ss_cold, so about half of the rise comes from the routing, and the rest from couplings inside the arrays (VN to VS and D2N, D2P to VP) and the drawn junctions.
 Fix: the PMOS well runs on under the VP tracks to the VP spine, which moved 1.5 fF of VP's coupling from the substrate to VDD and brought ss_cold to 9.0% (signoff sim stability on the layout of commit e74c0dd), and 8.9% at the crossing with bcs passives. The row stays met with less margin than on the schematic.
+
+## Release senses that trip at the final current
+In the first make startup-mismatch run, 2 of the 30 enable samples at ss_cold stopped with a time step too small about 3 us after EN, again at the release, and runs of the nominal corners showed why. Each sense is a current comparison at its node (KP, KN, KO), and near the trip point the loop rises slowly, so the difference current is a few tens of nA and the node takes microseconds to cross. With copies at 1/0.8 of a unit, the senses crossed mid-rail only when the outputs stood at 0.97 to 0.99 of final, at tt as at ss_cold, and in the two failing samples they did not cross before the loop had settled. The latch then regenerated from a crawling input.
+Fix: the sense copies are at 1/0.6 of a unit (MSP 75u, MSN 83.33u, MSO 66.67u), so the difference current at the final approach is about a third of the final current. In exploration runs at ss_cold, the nominal senses crossed at 0.84 to 0.94 of final, settling after EN improved from 4.39 us to 4.22 us, and both failing samples ran through (crossing at up to 0.99 of final in sample 22, whose PMOS and sink senses read about a third later than nominal).
