@@ -101,4 +101,4 @@ Fix: the PMOS well runs on under the VP tracks to the VP spine, which moved 1.5 
 
 ## Release senses that trip at the final current
 In the first make startup-mismatch run, 2 of the 30 enable samples at ss_cold stopped with a time step too small about 3 us after EN, again at the release, and runs of the nominal corners showed why. Each sense is a current comparison at its node (KP, KN, KO), and near the trip point the loop rises slowly, so the difference current is a few tens of nA and the node takes microseconds to cross. With copies at 1/0.8 of a unit, the senses crossed mid-rail only when the outputs stood at 0.97 to 0.99 of final, at tt as at ss_cold, and in the two failing samples they did not cross before the loop had settled. The latch then regenerated from a crawling input.
-Fix: the sense copies are at 1/0.6 of a unit (MSP 75u, MSN 83.33u, MSO 66.67u), so the difference current at the final approach is about a third of the final current. In exploration runs at ss_cold, the nominal senses crossed at 0.84 to 0.94 of final, settling after EN improved from 4.39 us to 4.22 us, and both failing samples ran through (crossing at up to 0.99 of final in sample 22, whose PMOS and sink senses read about a third later than nominal).
+Fix: the sense copies are at 1/0.6 of a unit (MSP 75u, MSN 83.33u, MSO 66.67u), so the difference current at the final approach is about a third of the final current. In exploration runs at ss_cold, the nominal senses crossed at 0.84 to 0.94 of final, settling after EN improved from 4.39 us to 4.22 us, and both failing samples ran through (crossing at up to 0.99 of final in sample 22, whose PMOS and sink senses read about a third later than nominal). With the drawn core, signoff sim enable with 30 samples on commit d62aa9b ran every sample at ss_cold (EN overshoot at most 1.7% and 8.5% on the two ranges, settling at most 4.8 us) and at tt (0.11% and 0.46%). make startup-mismatch was not run again on this circuit.
