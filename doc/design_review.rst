@@ -31,7 +31,7 @@ The plan was reviewed before design by reviewers who had no part in it and who w
      - Cc of 30 to 50 fF, with a rail-to-cross-rail rule met by growing CP and CN, pushes 1% settling after a step to 7 to 8 us.
      - serious
      - Cross-rail capacitance is cut instead: VDD on the bottom plate of CP, VSS on CN, VN on Cc, small drains on VP (MNC2) and on the pins and VNO (output and reference cascodes), VP and VN wire loads to their own rails. Cc is 2.8u by 2.8u (12 fF). At the start-up rework's sizes the loop had real poles with or without Cc (broken-loop run at MP1's gate); Cc stays as the specification asks. CP, CN, CVCN and CVCP were later cut for EN settling, so the gate nodes are now below the plan's 150:1 rail-to-cross-rail budget; the ratio was not measured again, and the supply-step rows are met with the smaller caps.
-     - stability bench, steps from 3.3 V, every corner, both ranges: overshoot at most 6.8% on the 500 nA range and 7.1% on the 5 uA range at ss_cold (EN included) in the CI run of commit bbf1437.
+     - stability bench, steps from 3.3 V, every corner, both ranges: overshoot at most 9.0% on the 500 nA range and 7.8% on the 5 uA range at ss_cold (EN included) on the extracted core, in the CI run of commit 7d8d925.
    * - 5
      - The pair leaves weak inversion on the 5 uA range, so one resistor ratio cannot centre both ranges.
      - minor
@@ -41,7 +41,7 @@ The plan was reviewed before design by reviewers who had no part in it and who w
      - A +200 mV step at ss_cold couples 20 mV onto VCN, which had no rail capacitance.
      - minor
      - VCN and VCP carry 0.9 pF and 1.2 pF to their own rails and are driven by half-size copies of the loop.
-     - stability bench at ss_cold: at most 6.8% (CI run of commit bbf1437).
+     - stability bench at ss_cold: at most 9.0% on the extracted core (CI run of commit 7d8d925).
    * - 7
      - The Metal5 bottom plate of a cap_cmim couples VP to VSS wiring under it.
      - minor

@@ -22,39 +22,52 @@ Giebel-Bias is a self-biased master bias current generator for the analog periph
 
 ## Results
 
-Figures from one whole `signoff run signoff/giebel_bias.toml` in .ci/run on a clean clone of commit bbf1437, on the schematic. Nothing is drawn or extracted yet, so the rows that the specification marks extracted are shown on the schematic. Corners: tt is typical, 3.3 V, 27 C; ss_cold is slow, 2.2 V, -40 C with wcs resistors and caps; ff_hot is fast, 3.6 V, 125 C with bcs resistors and caps.
+Figures from one whole `signoff run signoff/giebel_bias.toml` in .ci/run on a clean clone of commit 7d8d925. bias_core is drawn and every bench runs on its extraction, while the other six blocks are simulated from their schematics, so every transistor figure below is marked extracted core. Corners: tt is typical, 3.3 V, 27 C; ss_cold is slow, 2.2 V, -40 C with wcs resistors and caps; ff_hot is fast, 3.6 V, 125 C with bcs resistors and caps.
 
-| Row | Limit | Figure (worst) | Bench, corner | Status |
-|---|---|---|---|---|
-| Output current, 500 nA range, typical | 475 to 525 nA | 497.9 to 502.2 nA | accuracy, tt | met |
-| Output current, 5 uA range, typical | 4.75 to 5.25 uA | 4.986 to 4.999 uA | accuracy, tt | met |
-| Output current, 500 nA range, corners | 250 to 1000 nA | 359.3 to 725.1 nA | accuracy, ss_cold and ff_hot | met |
-| Output current, 5 uA range, corners | 2.5 to 10 uA | 3.602 to 7.541 uA | accuracy, ss_cold and ff_hot | met |
-| Line sensitivity, 500 nA range | below 2 %/V | 1.46 %/V | line, ff_hot | met |
-| Line sensitivity, 5 uA range | below 2 %/V | 0.46 %/V | line, ss_cold | met |
-| Start-up to 5%, 500 nA range | 10 us | 5.05 us | startup, ss_cold | met |
-| Start-up to 5%, 5 uA range | 10 us | 0.77 us | startup, ss_cold | met |
-| Overshoot, 500 nA range | below 10% | 6.8% | stability, ss_cold | met |
-| Overshoot, 5 uA range | below 10% | 7.1% | stability, ss_cold | met |
-| Settling to 1%, 500 nA range | 5 us | 4.37 us | stability, ss_cold | met |
-| Settling to 1%, 5 uA range | 5 us | 1.16 us | stability, ss_cold | met |
-| Output mismatch sigma, sources and sinks, 500 nA | below 3% | 1.31%, 2.14% | mismatch, tt, 30 samples | met |
-| Output mismatch sigma, sources and sinks, 5 uA | below 3% | 1.43%, 1.12% | mismatch, tt, 30 samples | met |
-| Supply current less outputs, 500 nA range | below 3 uA | 2.02 uA | supply, tt | met |
-| Supply current less outputs, 5 uA range | below 30 uA | 20.01 uA | supply, tt | met |
-| Power-down current | below 200 nA | 15.3 nA | supply, ff_hot | met |
-| Model against transistors | below 3% | not built | | open |
+| Row | Limit | Figure (worst) | Bench, corner | View | Status |
+|---|---|---|---|---|---|
+| Output current, 500 nA range, typical | 475 to 525 nA | 497.9 to 502.2 nA | accuracy, tt | extracted core | met |
+| Output current, 5 uA range, typical | 4.75 to 5.25 uA | 4.986 to 4.999 uA | accuracy, tt | extracted core | met |
+| Output current, 500 nA range, corners | 250 to 1000 nA | 359.3 to 725.0 nA | accuracy, ss_cold and ff_hot | extracted core | met |
+| Output current, 5 uA range, corners | 2.5 to 10 uA | 3.602 to 7.541 uA | accuracy, ss_cold and ff_hot | extracted core | met |
+| Line sensitivity, 500 nA range | below 2 %/V | 1.45 %/V | line, ff_hot | extracted core | met |
+| Line sensitivity, 5 uA range | below 2 %/V | 0.46 %/V | line, ss_cold | extracted core | met |
+| Start-up to 5%, 500 nA range | 10 us | 5.35 us | startup, ss_cold | extracted core | met |
+| Start-up to 5%, 5 uA range | 10 us | 0.85 us | startup, ss_cold | extracted core | met |
+| Overshoot, 500 nA range | below 10% | 9.0% | stability, ss_cold | extracted core | met |
+| Overshoot, 5 uA range | below 10% | 7.8% | stability, ss_cold | extracted core | met |
+| Settling to 1%, 500 nA range | 5 us | 4.21 us | stability, ss_cold | extracted core | met |
+| Settling to 1%, 5 uA range | 5 us | 1.17 us | stability, ss_cold | extracted core | met |
+| Output mismatch sigma, sources and sinks, 500 nA | below 3% | 1.82%, 1.89% | mismatch, tt, 30 samples | extracted core | met |
+| Output mismatch sigma, sources and sinks, 5 uA | below 3% | 1.55%, 1.29% | mismatch, tt, 30 samples | extracted core | met |
+| Supply current less outputs, 500 nA range | below 3 uA | 2.02 uA | supply, tt | extracted core | met |
+| Supply current less outputs, 5 uA range | below 30 uA | 20.01 uA | supply, tt | extracted core | met |
+| Power-down current | below 200 nA | 14.7 nA | supply, ff_hot | extracted core | met |
+| Model against transistors | below 3% | not built | | model | open |
 
 The project's own rows in the same run:
 
 | Row | Limit | Figure (worst) | Bench, corner | Status |
 |---|---|---|---|---|
-| Overshoot after EN with RANGE changed while disabled | below 10% | 0.12% | stability, every corner | met |
-| Overshoot after EN and the steps at ss, -40 C, 3.6 V, 500 nA and 5 uA | below 10% | 6.8%, 2.7% | stability, ss_cold at 3.6 V | met |
-| Overshoot with RANGE changed while disabled at ss, -40 C, 3.6 V | below 10% | 1.7% | stability, ss_cold at 3.6 V | met |
-| Overshoot after EN under mismatch, 500 nA and 5 uA | below 10% in every sample | 6.5%, 3.7% in 29 of 30 samples; sample 3 stops in the simulator | enable, tt, 30 samples | open |
+| Overshoot after EN with RANGE changed while disabled | below 10% | 0.19% | stability, every corner | met |
+| Overshoot after EN and the steps at ss, -40 C, 3.6 V, 500 nA and 5 uA | below 10% | 9.0%, 3.7% | stability, ss_cold at 3.6 V | met |
+| Overshoot with RANGE changed while disabled at ss, -40 C, 3.6 V | below 10% | 0.02% | stability, ss_cold at 3.6 V | met |
+| Overshoot after EN under mismatch, 500 nA and 5 uA | below 10% in every sample | 0.11%, 0.46% | enable, tt, 30 samples | met |
 
-The crossings (ss at -40 C and 3.6 V, ff at 125 C and 2.2 V, ss with bcs passives, ff with wcs passives) meet every row that applies there, with EN settling of at most 4.75 us and overshoot in the binding rows of at most 6.8% (runs/crossings.md, commit 1405d78, before the small caps on KB and KI). Every open row stands in signoff/pending with its reason.
+The crossings (ss at -40 C and 3.6 V, ff at 125 C and 2.2 V, ss with bcs passives, ff with wcs passives) met every row that applies there in runs/crossings.md, with EN settling of at most 4.75 us and overshoot in the binding rows of at most 6.8%. That record is of commit 1405d78, on the schematic, before the release senses and the reference stacks changed and before the core was drawn, and it has not been run again. On the drawn core, single runs of the stability bench gave 8.9% supply-step overshoot at ss with bcs passives and 9.0% at ss_cold (doc/failures.md). make startup-mismatch ran on commit 67521df (runs/startup-mismatch.md): no sample locked, and four of its 120 runs stopped in the simulator at the kick's release, which the change of the release senses mended. Every open row stands in signoff/pending with its reason.
+
+## Layout
+
+bias_core is drawn by layout/bias_core.tcl (doc/bias_core_layout.png, rendered by `make layout-plot`). MN1 sits at the centre of a 3x3 array of the pair units with a ring of dummies and a substrate-tie ring, MP1 and MP2 share one interdigitated diffusion with dummy fingers at both ends, the 29 rppd units lie in one row with a dummy at each end and MSW beside the tap, and CN and CP cover the NMOS array and the PMOS row with VSS and VDD on their bottom plates. The PMOS well runs on under the VP routing so that VP couples to VDD rather than to the substrate.
+
+| Figure | Value | Run |
+|---|---|---|
+| Area as drawn (bias_core.area_um2) | 3789.9 um2 | signoff run signoff/bias_core.toml in .ci/run, commit 7d8d925 |
+| DRC (kit deck), LVS | clean, match | the same run |
+| LU.b, farthest N+ from a substrate tie | 16.71 um (3.29 um inside 20 um) | make rule-margins in the same .ci/run |
+| Wide-metal spacing, Metal1 / Metal2 / Metal3 / Metal5 | 0.300 / 0.375 / 0.600 / 0.600 um (rules 0.22 / 0.24 / 0.24 / 0.6 um) | make rule-margins in the same .ci/run |
+
+The analog configuration's own row (line sensitivity with the core extracted) cannot be judged there while the other blocks are undrawn, since signoff then treats the deck as not drawn. It stands in signoff/pending with the same figure from signoff/giebel_bias.toml.
 
 ## Design
 
