@@ -11,14 +11,11 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= accuracy
 
-.PHONY: all netlist schematics retype layout rule-margins layout-plot sim test unit signoff crossings startup-mismatch clean
+.PHONY: all netlist layout rule-margins layout-plot sim test unit model-test model-parameters datasheet-plots signoff crossings model-crossings startup-mismatch clean
 
 all: netlist
 	signoff sim $(CONFIG) accuracy --corner tt
 	signoff sim $(CONFIG) supply --corner tt
-
-schematics:
-	$(PYTHON) xschem/draw_blocks.py
 
 netlist: $(NETLISTS)
 
@@ -38,10 +35,6 @@ rule-margins: layout
 layout-plot: layout
 	$(PYTHON) doc/plot_layout.py build/layout/bias_core.gds bias_core doc/bias_core_layout.png
 
-# schematics typed out again into build/sch, which signoff compares with the committed ones
-retype:
-	$(PYTHON) xschem/draw_blocks.py build/sch
-
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
 	HOME=$(abspath $(XSCHEM_HOME)) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
@@ -54,17 +47,38 @@ sim: netlist
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist retype layout
+# real-number model and its self-checking testbench, on the committed typical parameters
+model-test:
+	@mkdir -p build/model
+	iverilog -g2012 -I model/tt -o build/model/giebel_bias_tb.vvp model/giebel_bias.sv model/giebel_bias_tb.sv
+	vvp -n build/model/giebel_bias_tb.vvp
+
+# model parameters of the three corners, characterised by the model bench and committed
+model-parameters: netlist layout
+	for corner in tt ss_cold ff_hot; do \
+	  rm -rf build/model-$$corner; \
+	  signoff sim $(CONFIG) model --corner $$corner --out build/model-$$corner || exit 1; \
+	  mkdir -p model/$$corner; \
+	  cp build/model-$$corner/spec/model/$$corner/giebel_bias_parameters.svh model/$$corner/ || exit 1; \
+	done
+
+datasheet-plots:
+	$(PYTHON) doc/plot_datasheet.py
+
+signoff: netlist layout
 	@echo '--- open items (signoff/pending)'
 	@cat signoff/pending
 	signoff run $(CONFIG)
 	signoff run signoff/bias_core.toml
 
-test: netlist layout unit rule-margins signoff
+test: netlist layout unit model-test rule-margins signoff
 
 # longer sweeps, outside CI; each writes its record into runs/
 crossings: netlist
 	sweeps/sweep.sh runs/crossings.md "Crossings" 0 "accuracy startup stability" "ss_cold_3v6 ff_hot_2v2 ss_cold_bcs ff_hot_wcs"
+
+model-crossings: netlist layout
+	sweeps/sweep.sh runs/model-crossings.md "Model at the crossings" 0 "model" "ss_cold_3v6 ff_hot_2v2 ss_cold_bcs ff_hot_wcs"
 
 startup-mismatch: netlist
 	sweeps/sweep.sh runs/startup-mismatch.md "Start-up under mismatch" 30 "startup_parts enable" "ss_cold ss_cold_3v6"

@@ -1,13 +1,9 @@
 import pathlib
-import sys
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "xschem"))
-import draw_blocks  # noqa: E402
-
-BLOCKS = list(draw_blocks.BLOCKS)
+BLOCKS = sorted(path.stem for path in (ROOT / "xschem").glob("*.sch"))
 KIT_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim", "cparasitic"}
 
 
@@ -48,6 +44,10 @@ def test_leaf_blocks_hold_kit_devices_only(block):
     path = ROOT / "build/xschem" / f"{block}.spice"
     assert path.is_file(), f"{path} missing: run make netlist"
     assert foreign_elements(path.read_text(), set()) == []
+
+
+def test_every_block_has_a_schematic():
+    assert len(BLOCKS) == 7
 
 
 def test_top_level_instantiates_leaf_blocks_only():

@@ -1,0 +1,61 @@
+model blocks: the resistor string, the pair and the mirrors of the loop at three temperatures and supplies
+
+.include header.spice
+.include cells.spice
+
+* SUPPLY AND RANGE
+vdd vdd 0 {vdd}
+vrsel rsel 0 0
+
+* RESISTOR STRING
+* PMOS and cascodes off, MN2 driven hard on, so the forced current runs through the string and the tap
+iresistor 0 vr 500n
+xr vdd 0 rsel vr vdd vdd vdd bias_core
+
+* PAIR HALF
+* MN1 takes the forced current through MNC1; MN2 returns its own current into VP, read by vi2
+iforce 0 n1 500n
+vi1 n1 vn 0
+evp vpa 0 vp 0 1
+vi2 vpa vpa2 0
+xa vdd 0 rsel vpa2 vdd vn vcn bias_core
+
+* MIRROR HALF
+* MP2 diode sunk with the same current, NMOS off, MP1's copy read at VN by vi1c
+fsink vp 0 vi1 1
+vi1c vnb 0 0
+xb vdd 0 0 vp vcp vnb vcn bias_core
+xc vdd 0 vp vcp vn vcn casc_bias
+
+* OUTPUTS
+* every pin held 0.7 V from its own rail
+xsrc vdd 0 vp vcp s0 s1 s2 s3 out_src
+xsnk vdd 0 0 vp vcp vcn vno k0 k1 k2 k3 out_snk
+vs0 vdd s0 0.7
+vs1 vdd s1 0.7
+vs2 vdd s2 0.7
+vs3 vdd s3 0.7
+vk0 k0 0 0.7
+vk1 k1 0 0.7
+vk2 k2 0 0.7
+vk3 k3 0 0.7
+
+.control
+set wr_singlescale
+set wr_vecnames
+foreach celsius -40 27 125
+  option temp=$celsius
+  foreach supply 2.2 3.3 3.6
+    alter vdd dc = $supply
+    alter vrsel dc = 0
+    alter iresistor dc = 500n
+    dc iforce 200n 1.4u 200n
+    wrdata lo_{$celsius}_{$supply}.txt i(vi1) i(vi2) v(xa.vs) i(vi1c) i(vs0) i(vs1) i(vs2) i(vs3) i(vk0) i(vk1) i(vk2) i(vk3) v(xr.vs)
+    alter vrsel dc = $supply
+    alter iresistor dc = 5u
+    dc iforce 2u 14u 2u
+    wrdata hi_{$celsius}_{$supply}.txt i(vi1) i(vi2) v(xa.vs) i(vi1c) i(vs0) i(vs1) i(vs2) i(vs3) i(vk0) i(vk1) i(vk2) i(vk3) v(xr.vs)
+  end
+end
+.endc
+.end
