@@ -62,8 +62,10 @@ model-parameters: netlist layout
 	  cp build/model-$$corner/spec/model/$$corner/giebel_bias_parameters.svh model/$$corner/ || exit 1; \
 	done
 
+# datasheet curves from the figures of a whole signoff run, by default the last one here
+RUN ?= build/signoff/giebel_bias/spec
 datasheet-plots:
-	$(PYTHON) doc/plot_datasheet.py
+	$(PYTHON) doc/plot_datasheet.py $(RUN) doc
 
 signoff: netlist layout
 	@echo '--- open items (signoff/pending)'

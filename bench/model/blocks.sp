@@ -8,23 +8,25 @@ vdd vdd 0 {vdd}
 vrsel rsel 0 0
 
 * RESISTOR STRING
-* PMOS and cascodes off, MN2 driven hard on, so the forced current runs through the string and the tap
+* MN2 driven hard on, so the forced current runs through the string and the tap. The PMOS side sits
+* on a grounded supply pin, because at 125 C an off cascode alone leaks percents of 500 nA into VP.
 iresistor 0 vr 500n
-xr vdd 0 rsel vr vdd vdd vdd bias_core
+xr 0 0 rsel vr vdd vdd vdd bias_core
 
 * PAIR HALF
-* MN1 takes the forced current through MNC1; MN2 returns its own current into VP, read by vi2
+* MN1 takes the forced current through MNC1, and MN2 draws its own current from the supply through
+* vi2. The PMOS side is held off with its gates and cascodes at VDD.
 iforce 0 n1 500n
 vi1 n1 vn 0
-evp vpa 0 vp 0 1
-vi2 vpa vpa2 0
-xa vdd 0 rsel vpa2 vdd vn vcn bias_core
+vi2 vdd vpa 0
+xa vdd 0 rsel vpa vdd vn vcn bias_core
 
 * MIRROR HALF
-* MP2 diode sunk with the same current, NMOS off, MP1's copy read at VN by vi1c
+* MP2 diode sunk with the same current and MP1's copy read at VN by vi1c. The NMOS side is held off
+* with its cascodes at VSS, so that it does not leak from VP when hot.
 fsink vp 0 vi1 1
 vi1c vnb 0 0
-xb vdd 0 0 vp vcp vnb vcn bias_core
+xb vdd 0 0 vp vcp vnb 0 bias_core
 xc vdd 0 vp vcp vn vcn casc_bias
 
 * OUTPUTS

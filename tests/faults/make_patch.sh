@@ -18,12 +18,29 @@ planted=$(mktemp)
 trap 'rm -f "$planted"' EXIT
 
 # RANGE TAP ONE UNIT LOW
-sed 's/^RESISTOR_TAP = 3$/RESISTOR_TAP = 4/' xschem/draw_blocks.py > "$planted"
-write_patch xschem/draw_blocks.py "$planted" tests/faults/range_tap_one_unit_low.patch \
-"Deliberate test bug: the RANGE tap is placed one resistor unit too low, so the
-5 uA range sees four units instead of three and delivers about 3.7 uA.
-It must turn the typical 5 uA row into a failing one."
-grep -q '^+RESISTOR_TAP = 4$' tests/faults/range_tap_one_unit_low.patch
+# the string's two vector instances move their split from after unit 3 to after unit 4
+sed -e 's/name=R\[1:3\]/name=R[1:4]/' -e 's/VS,R\[1:2\]/VS,R[1:3]/g' -e 's/R\[1:2\],TAP/R[1:3],TAP/g' \
+    -e 's/name=R\[4:29\]/name=R[5:29]/' -e 's/TAP,R\[4:28\]/TAP,R[5:28]/g' -e 's/R\[4:28\],VSS/R[5:28],VSS/g' \
+    xschem/bias_core.sch > "$planted"
+write_patch xschem/bias_core.sch "$planted" tests/faults/range_tap_one_unit_low.patch \
+"Deliberate test bug: the RANGE tap is drawn one resistor unit too low in the
+schematic of bias_core, so the 5 uA range would see four units instead of three.
+The drawn layout keeps the tap after three units, so LVS must fail."
+[ "$(grep -c '^+.*R\[1:3\],TAP' tests/faults/range_tap_one_unit_low.patch)" = 2 ]
+grep -q '^+.*name=R\[5:29\]' tests/faults/range_tap_one_unit_low.patch
+
+# RANGE SELECT FROM THE FIRST INVERTER
+# the RSEL pin's wire starts at the RB node, so the tap switch closes with RANGE low
+good='N 2060 -250 2180 -250 {lab=RSEL}'
+slip='N 2020 -250 2180 -250 {lab=RSEL}'
+grep -qxF "$good" xschem/control.sch
+sed "s/^$good\$/$slip/" xschem/control.sch > "$planted"
+write_patch xschem/control.sch "$planted" tests/faults/range_select_from_first_inverter.patch \
+"Deliberate test bug: the RSEL output of control is wired to the first inverter
+of the RANGE buffer instead of the second, so the range is inverted and the
+500 nA setting delivers about 5 uA. The model bench, which drives the tap
+switch of its block simulations directly, must then miss the model rows."
+grep -qF "+$slip" tests/faults/range_select_from_first_inverter.patch
 
 # PMOS PAIR DRAIN ON THE WRONG TRACK
 good='set pair_columns {VDD VDD D1P VDD D2P VDD D2P VDD D1P VDD D1P VDD D2P VDD VDD}'
