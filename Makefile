@@ -11,7 +11,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= accuracy
 
-.PHONY: all netlist layout rule-margins layout-plot sim test unit model-test model-parameters datasheet-plots signoff crossings model-crossings startup-mismatch clean
+.PHONY: all netlist layout rule-margins layout-plot sim test unit model-test model-parameters area-estimate datasheet-plots signoff crossings model-crossings startup-mismatch clean
 
 all: netlist
 	signoff sim $(CONFIG) accuracy --corner tt
@@ -61,6 +61,10 @@ model-parameters: netlist layout
 	  mkdir -p model/$$corner; \
 	  cp build/model-$$corner/spec/model/$$corner/giebel_bias_parameters.svh model/$$corner/ || exit 1; \
 	done
+
+# whole-IP area from device areas, scaled by the drawn core of the last bias_core run here
+area-estimate: netlist
+	$(PYTHON) doc/area_estimate.py build/xschem build/signoff/bias_core/report.json
 
 # datasheet curves from the figures of a whole signoff run, by default the last one here
 RUN ?= build/signoff/giebel_bias/spec

@@ -249,12 +249,15 @@ endmodule
 
 
 # SIMULATION
-def run_deck(name, run_dir, root):
+def run_deck(name, run_dir, root, supply=None):
     text = (DECKS / f"{name}.sp").read_text().replace("$ROOT", str(root))
-    deck = pathlib.Path(run_dir) / f"model_{name}.sp"
+    label = name if supply is None else f"{name}_{supply:g}"
+    if supply is not None:
+        text = text.replace("$SUPPLY", f"{supply:g}")
+    deck = pathlib.Path(run_dir) / f"model_{label}.sp"
     deck.write_text(text)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True, text=True)
-    log = pathlib.Path(run_dir) / f"model_{name}.log"
+    log = pathlib.Path(run_dir) / f"model_{label}.log"
     log.write_text(result.stdout + result.stderr)
     errors = [line for line in (result.stdout + result.stderr).splitlines() if line.startswith("Error")]
     if result.returncode != 0 or errors:
@@ -270,7 +273,8 @@ def main():
     root = pathlib.Path.cwd()
     start_up = START_UP.get(corner, {name: max(times[name] for times in START_UP.values()) for name in RANGES})
 
-    run_deck("blocks", run_dir, root)
+    for block_supply in SUPPLIES:
+        run_deck("blocks", run_dir, root, block_supply)
     parameters = characterise(run_dir)
     parameters.update(power_down(run_deck("powerdown", run_dir, root)))
     for range_name in RANGES:

@@ -1,10 +1,12 @@
-model blocks: the resistor string, the pair and the mirrors of the loop at three temperatures and supplies
+model blocks: the resistor string, the pair and the mirrors of the loop at three temperatures, one supply
 
 .include header.spice
 .include cells.spice
 
 * SUPPLY AND RANGE
-vdd vdd 0 {vdd}
+* The model bench writes one deck for each supply in place of $SUPPLY.
+.param supply = $SUPPLY
+vdd vdd 0 {supply}
 vrsel rsel 0 0
 
 * RESISTOR STRING
@@ -29,6 +31,13 @@ vi1c vnb 0 0
 xb vdd 0 0 vp vcp vnb 0 bias_core
 xc vdd 0 vp vcp vn vcn casc_bias
 
+* CASCODE BIAS START-UP
+* VCP and VCN bias each other, so a sweep can find both cascodes off. These kicks push VCN up and
+* VCP down only while they sit beyond 0.45 V of their own rail, well short of any working point.
+bstart_vcn vdd vcn i=1u*max(0.45-v(vcn), 0)/0.45
+bstart_vcp vcp 0 i=1u*max(v(vcp)-v(vdd)+0.45, 0)/0.45
+.nodeset v(vcp)={supply-0.7} v(vcn)=0.9 v(vp)={supply-0.6}
+
 * OUTPUTS
 * every pin held 0.7 V from its own rail
 xsrc vdd 0 vp vcp s0 s1 s2 s3 out_src
@@ -47,17 +56,14 @@ set wr_singlescale
 set wr_vecnames
 foreach celsius -40 27 125
   option temp=$celsius
-  foreach supply 2.2 3.3 3.6
-    alter vdd dc = $supply
-    alter vrsel dc = 0
-    alter iresistor dc = 500n
-    dc iforce 200n 1.4u 200n
-    wrdata lo_{$celsius}_{$supply}.txt i(vi1) i(vi2) v(xa.vs) i(vi1c) i(vs0) i(vs1) i(vs2) i(vs3) i(vk0) i(vk1) i(vk2) i(vk3) v(xr.vs)
-    alter vrsel dc = $supply
-    alter iresistor dc = 5u
-    dc iforce 2u 14u 2u
-    wrdata hi_{$celsius}_{$supply}.txt i(vi1) i(vi2) v(xa.vs) i(vi1c) i(vs0) i(vs1) i(vs2) i(vs3) i(vk0) i(vk1) i(vk2) i(vk3) v(xr.vs)
-  end
+  alter vrsel dc = 0
+  alter iresistor dc = 500n
+  dc iforce 200n 1.4u 200n
+  wrdata lo_{$celsius}_$SUPPLY.txt i(vi1) i(vi2) v(xa.vs) i(vi1c) i(vs0) i(vs1) i(vs2) i(vs3) i(vk0) i(vk1) i(vk2) i(vk3) v(xr.vs)
+  alter vrsel dc = $SUPPLY
+  alter iresistor dc = 5u
+  dc iforce 2u 14u 2u
+  wrdata hi_{$celsius}_$SUPPLY.txt i(vi1) i(vi2) v(xa.vs) i(vi1c) i(vs0) i(vs1) i(vs2) i(vs3) i(vk0) i(vk1) i(vk2) i(vk3) v(xr.vs)
 end
 .endc
 .end

@@ -22,39 +22,7 @@ Giebel-Bias is a self-biased master bias current generator for the analog periph
 
 ## Results
 
-Figures from one whole `signoff run signoff/giebel_bias.toml` in .ci/run on a clean clone of commit 7d8d925. bias_core is drawn and every bench runs on its extraction, while the other six blocks are simulated from their schematics, so every transistor figure below is marked extracted core. Corners: tt is typical, 3.3 V, 27 C; ss_cold is slow, 2.2 V, -40 C with wcs resistors and caps; ff_hot is fast, 3.6 V, 125 C with bcs resistors and caps.
-
-| Row | Limit | Figure (worst) | Bench, corner | View | Status |
-|---|---|---|---|---|---|
-| Output current, 500 nA range, typical | 475 to 525 nA | 497.9 to 502.2 nA | accuracy, tt | extracted core | met |
-| Output current, 5 uA range, typical | 4.75 to 5.25 uA | 4.986 to 4.999 uA | accuracy, tt | extracted core | met |
-| Output current, 500 nA range, corners | 250 to 1000 nA | 359.3 to 725.0 nA | accuracy, ss_cold and ff_hot | extracted core | met |
-| Output current, 5 uA range, corners | 2.5 to 10 uA | 3.602 to 7.541 uA | accuracy, ss_cold and ff_hot | extracted core | met |
-| Line sensitivity, 500 nA range | below 2 %/V | 1.45 %/V | line, ff_hot | extracted core | met |
-| Line sensitivity, 5 uA range | below 2 %/V | 0.46 %/V | line, ss_cold | extracted core | met |
-| Start-up to 5%, 500 nA range | 10 us | 5.35 us | startup, ss_cold | extracted core | met |
-| Start-up to 5%, 5 uA range | 10 us | 0.85 us | startup, ss_cold | extracted core | met |
-| Overshoot, 500 nA range | below 10% | 9.0% | stability, ss_cold | extracted core | met |
-| Overshoot, 5 uA range | below 10% | 7.8% | stability, ss_cold | extracted core | met |
-| Settling to 1%, 500 nA range | 5 us | 4.21 us | stability, ss_cold | extracted core | met |
-| Settling to 1%, 5 uA range | 5 us | 1.17 us | stability, ss_cold | extracted core | met |
-| Output mismatch sigma, sources and sinks, 500 nA | below 3% | 1.82%, 1.89% | mismatch, tt, 30 samples | extracted core | met |
-| Output mismatch sigma, sources and sinks, 5 uA | below 3% | 1.55%, 1.29% | mismatch, tt, 30 samples | extracted core | met |
-| Supply current less outputs, 500 nA range | below 3 uA | 2.02 uA | supply, tt | extracted core | met |
-| Supply current less outputs, 5 uA range | below 30 uA | 20.01 uA | supply, tt | extracted core | met |
-| Power-down current | below 200 nA | 14.7 nA | supply, ff_hot | extracted core | met |
-| Model against transistors | below 3% | not built | | model | open |
-
-The project's own rows in the same run:
-
-| Row | Limit | Figure (worst) | Bench, corner | Status |
-|---|---|---|---|---|
-| Overshoot after EN with RANGE changed while disabled | below 10% | 0.19% | stability, every corner | met |
-| Overshoot after EN and the steps at ss, -40 C, 3.6 V, 500 nA and 5 uA | below 10% | 9.0%, 3.7% | stability, ss_cold at 3.6 V | met |
-| Overshoot with RANGE changed while disabled at ss, -40 C, 3.6 V | below 10% | 0.02% | stability, ss_cold at 3.6 V | met |
-| Overshoot after EN under mismatch, 500 nA and 5 uA | below 10% in every sample | 0.11%, 0.46% | enable, tt, 30 samples | met |
-
-The crossings (ss at -40 C and 3.6 V, ff at 125 C and 2.2 V, ss with bcs passives, ff with wcs passives) met every row that applies there in runs/crossings.md, with EN settling of at most 4.75 us and overshoot in the binding rows of at most 6.8%. That record is of commit 1405d78, on the schematic, before the release senses and the reference stacks changed and before the core was drawn, and it has not been run again. On the drawn core, single runs of the stability bench gave 8.9% supply-step overshoot at ss with bcs passives and 9.0% at ss_cold (doc/failures.md). make startup-mismatch ran on commit 67521df (runs/startup-mismatch.md): no sample locked, and four of its 120 runs stopped in the simulator at the kick's release, which the change of the release senses mended. Every open row stands in signoff/pending with its reason.
+doc/datasheet.md gives every figure of the specification with its limit, the run that made it, and whether it comes from the model, the schematic or the extracted core, together with the main curves and the area. In short, every row of the specification is met at the three corners with bias_core extracted, and the real-number model stays within RESULT_MODEL of the transistors. The items still open are listed in signoff/pending, which CI prints.
 
 ## Layout
 
@@ -96,26 +64,29 @@ Each output pin drives the next stage in the benches: the input of a cascoded sg
 
 | Path | Contents |
 |---|---|
-| xschem/ | the seven leaf schematics, typed out by xschem/draw_blocks.py from its device tables |
+| xschem/ | the seven leaf schematics, drawn by hand |
 | spice/giebel_bias.spice | hand-written top level |
-| bench/ | one ngspice deck per bench, the load fixtures in bench/lib, and measure.py, which turns the currents a deck writes into figures |
+| bench/ | one ngspice deck per bench, the load fixtures in bench/lib, measure.py, which turns the currents a deck writes into figures, and model.py with its decks in bench/model, the model bench |
+| model/ | the real-number SystemVerilog model, its self-checking testbench, and the parameters that the model bench wrote at each corner |
 | signoff/ | the sign-off configurations (giebel_bias of kind models, bias_core of kind analog), their copies of the locked limits, and the pending list |
 | layout/ | the Magic script that draws bias_core, and rule_margins.py, which measures LU.b and the wide-metal spacing on the drawn layout |
 | sweeps/ | the configuration with the crossing corners and the script behind make crossings and make startup-mismatch |
 | runs/ | records of the sweeps that run outside CI |
-| tests/ | tests of measure.py and rule_margins.py, and the planted faults |
-| doc/ | the design review table, the design failures, and the layout picture with the script that renders it |
+| tests/ | tests of measure.py, model.py, rule_margins.py and the area estimate, and the planted faults |
+| doc/ | the datasheet with its curves and the scripts behind them, the design review table, and the design failures |
 
 ## Commands
 
 - `make` netlists the schematics and runs the accuracy and supply benches at tt, which print every output current and the supply current.
-- `make test` netlists the schematics, runs the project's own tests and then `signoff run` on both configurations in signoff/. This is what CI runs (.ci/run).
+- `make test` netlists the schematics, runs the project's own tests and the model's testbench, and then `signoff run` on both configurations in signoff/. This is what CI runs (.ci/run).
+- `make model-test` runs the model's self-checking testbench in Icarus on the typical parameters, and `make model-parameters` runs the model bench at the three corners and copies the parameters it writes into model/.
 - `make sim BENCH=stability CORNER=ss_cold` runs one bench at one corner.
 - `make layout` draws bias_core into build/layout/bias_core.gds, `make rule-margins` prints the LU.b and wide-metal margins of that layout, and `make layout-plot` renders doc/bias_core_layout.png.
-- `make schematics` types the schematics out again after the device tables in xschem/draw_blocks.py change.
+- `make area-estimate` prints the area of each block estimated from its device area, scaled by the drawn core, and `make datasheet-plots RUN=...` draws the datasheet's curves from a whole signoff run.
+- `make model-crossings` runs the model bench at each crossing and writes runs/model-crossings.md.
 - `make crossings` runs the accuracy, startup and stability benches once at each crossing of the specification's ranges (sweeps/crossings.toml) and writes runs/crossings.md.
 - `make startup-mismatch` runs the startup deck (as startup_parts, which allows for the spread between separate parts) and the enable bench with 30 fixed-seed mismatch samples at ss_cold and at ss, -40 C, 3.6 V and writes runs/startup-mismatch.md. The enable bench gives the overshoot and settling after EN and after the disabled range change; the stability bench would add the supply steps at about 40 minutes a corner. Each startup sample at ss_cold takes about 8 minutes on one core, so the whole target takes over an hour on 8 cores.
 
 ## Tools
 
-The project needs ngspice, xschem, Magic, the KLayout Python module, Python 3 with pytest, make, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command that runs the benches at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice, xschem, Magic, Icarus Verilog, the KLayout Python module, Python 3 with pytest (and matplotlib for the datasheet curves, which CI does not draw), make, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command that runs the benches at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.

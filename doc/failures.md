@@ -102,3 +102,12 @@ Fix: the PMOS well runs on under the VP tracks to the VP spine, which moved 1.5 
 ## Release senses that trip at the final current
 In the first make startup-mismatch run, 2 of the 30 enable samples at ss_cold stopped with a time step too small about 3 us after EN, again at the release, and runs of the nominal corners showed why. Each sense is a current comparison at its node (KP, KN, KO), and near the trip point the loop rises slowly, so the difference current is a few tens of nA and the node takes microseconds to cross. With copies at 1/0.8 of a unit, the senses crossed mid-rail only when the outputs stood at 0.97 to 0.99 of final, at tt as at ss_cold, and in the two failing samples they did not cross before the loop had settled. The latch then regenerated from a crawling input.
 Fix: the sense copies are at 1/0.6 of a unit (MSP 75u, MSN 83.33u, MSO 66.67u), so the difference current at the final approach is about a third of the final current. In exploration runs at ss_cold, the nominal senses crossed at 0.84 to 0.94 of final, settling after EN improved from 4.39 us to 4.22 us, and both failing samples ran through (crossing at up to 0.99 of final in sample 22, whose PMOS and sink senses read about a third later than nominal). With the drawn core, signoff sim enable with 30 samples on commit d62aa9b ran every sample at ss_cold (EN overshoot at most 1.7% and 8.5% on the two ranges, settling at most 4.8 us) and at tt (0.11% and 0.46%). make startup-mismatch was not run again on this circuit.
+
+## Model bench, leakage of the halves it does not measure
+The model bench opens the loop into two copies of bias_core, one that measures the pair against the string and one that measures the PMOS mirror and the outputs. In the first version each copy left the half it does not measure with its gates at working voltages and only one device off. At 125 C the off cascodes and the off 800 um wide MN2 array leak a few nA into VP and VN, so the mirror ratios read 1 to 3% high, and the model ran 3.1% above the transistors on the 500 nA range at ff, 125 C, 2.2 V (make model-crossings on commit 7739102, against 3%).
+Fix: the resistor copy has its PMOS side on a grounded supply pin, the pair copy has its PMOS gates and cascodes at VDD, and the mirror copy has its NMOS cascodes at VSS. The same crossing then gave 0.85%.
+
+## Model bench, both cascode biases off
+VCP and VCN of casc_bias bias each other, so a DC sweep of the split loop can also settle with both cascodes off. With the halves held off as above, the sweep at ss, 27 C, 2.2 V on the 500 nA range and at 3.6 V on the 5 uA range did, and the bench stopped on its own check (no conducting loop in the first row). Guesses for VP, VCP and VCN alone did not hold at every temperature.
+100 MOhm from VDD to VCN and from VCP to VSS removed that state, but their tens of nA moved the model by 0.3% on the 500 nA range at tt.
+Fix: behavioural kicks in the bench that push VCN up and VCP down only while each sits within 0.45 V of its own rail, beyond any working point, together with the guesses. At tt the model then gave the same currents as with the guesses alone.
