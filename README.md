@@ -64,7 +64,7 @@ Each output pin drives the next stage in the benches: the input of a cascoded sg
 
 | Path | Contents |
 |---|---|
-| xschem/ | the seven leaf schematics, drawn by hand |
+| xschem/ | the seven leaf schematics, drawn with wires and written directly, not by a script (runs/schematic-redraw.md compares them with the earlier typed-out ones) |
 | spice/giebel_bias.spice | hand-written top level |
 | bench/ | one ngspice deck per bench, the load fixtures in bench/lib, measure.py, which turns the currents a deck writes into figures, and model.py with its decks in bench/model, the model bench |
 | model/ | the real-number SystemVerilog model, its self-checking testbench, and the parameters that the model bench wrote at each corner |
