@@ -80,13 +80,13 @@ signoff: netlist layout
 test: netlist layout unit model-test rule-margins signoff
 
 # longer sweeps, outside CI; each writes its record into runs/
-crossings: netlist
+crossings: netlist layout
 	sweeps/sweep.sh runs/crossings.md "Crossings" 0 "accuracy startup stability" "ss_cold_3v6 ff_hot_2v2 ss_cold_bcs ff_hot_wcs"
 
 model-crossings: netlist layout
 	sweeps/sweep.sh runs/model-crossings.md "Model at the crossings" 0 "model" "ss_cold_3v6 ff_hot_2v2 ss_cold_bcs ff_hot_wcs"
 
-startup-mismatch: netlist
+startup-mismatch: netlist layout
 	sweeps/sweep.sh runs/startup-mismatch.md "Start-up under mismatch" 30 "startup_parts enable" "ss_cold ss_cold_3v6"
 
 clean:

@@ -24,7 +24,7 @@ wait
 {
   echo "# $title"
   echo
-  echo "Written by sweeps/sweep.sh (make $(basename "$record" .md)) from \`signoff sim sweeps/crossings.toml BENCH --corner CORNER --samples $samples\` on the schematic, commit $(git rev-parse --short HEAD)$(git diff --quiet HEAD -- xschem spice bench signoff || echo ' with uncommitted changes'), $(date -u +%Y-%m-%d)."
+  echo "Written by sweeps/sweep.sh (make $(basename "$record" .md)) from \`signoff sim sweeps/crossings.toml BENCH --corner CORNER --samples $samples\` with bias_core extracted and the other blocks on their schematics, commit $(git rev-parse --short HEAD)$(git diff --quiet HEAD -- xschem spice bench signoff || echo ' with uncommitted changes'), $(date -u +%Y-%m-%d)."
   echo "Each block is the command's own output for one bench at one corner, misses and failed runs included."
   echo "signoff sim judges every row at the corner it is given, so the rows that the specification sets at typical alone (iout_lo_typical, iout_hi_typical, idd_lo, idd_hi) print as missed at other corners; they are no limit there."
   for corner in $corners; do

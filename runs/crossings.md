@@ -1,6 +1,6 @@
 # Crossings
 
-Written by sweeps/sweep.sh (make crossings) from `signoff sim sweeps/crossings.toml BENCH --corner CORNER --samples 0` on the schematic, commit 1405d78, 2026-12-25.
+Written by sweeps/sweep.sh (make crossings) from `signoff sim sweeps/crossings.toml BENCH --corner CORNER --samples 0` with bias_core extracted and the other blocks on their schematics, commit be30e44, 2026-12-26.
 Each block is the command's own output for one bench at one corner, misses and failed runs included.
 signoff sim judges every row at the corner it is given, so the rows that the specification sets at typical alone (iout_lo_typical, iout_hi_typical, idd_lo, idd_hi) print as missed at other corners; they are no limit there.
 
@@ -12,68 +12,68 @@ row iout_lo_typical, missed on the schematic: 364.529 nA (at least 475, at most 
 row iout_hi_typical, missed on the schematic: 3.62576 uA (at least 4.75, at most 5.25) at ss_cold_3v6; 2 values from 3.6258 to 3.6351, 2 outside
 row iout_lo_corners, met on the schematic: 364.529 nA (at least 250, at most 1000) at ss_cold_3v6; 2 values from 364.53 to 366.63
 row iout_hi_corners, met on the schematic: 3.62576 uA (at least 2.5, at most 10) at ss_cold_3v6; 2 values from 3.6258 to 3.6351
-Not a sign-off. Schematic of control, bias_core, casc_bias, startup, kick_ref and 2 more; runs in build/sweeps/crossings/ss_cold_3v6-accuracy/spec
+Not a sign-off. Schematic of control, casc_bias, startup, kick_ref, out_src and 1 more; runs in build/sweeps/crossings/ss_cold_3v6-accuracy/spec
 ```
 
 ## startup at ss_cold_3v6
 
 ```
-startup ss_cold_3v6: t_lo=0..4.501, t_hi=0..0.5496
-row startup_lo, met on the schematic: 4.501 us (at most 10) at ss_cold_3v6; 3 values from 0 to 4.501
-row startup_hi, met on the schematic: 0.5496 us (at most 10) at ss_cold_3v6; 3 values from 0 to 0.5496
-Not a sign-off. Schematic of control, bias_core, casc_bias, startup, kick_ref and 2 more; runs in build/sweeps/crossings/ss_cold_3v6-startup/spec
+startup ss_cold_3v6: t_lo=0..4.538, t_hi=0..0.5614
+row startup_lo, met on the schematic: 4.538 us (at most 10) at ss_cold_3v6; 3 values from 0 to 4.538
+row startup_hi, met on the schematic: 0.5614 us (at most 10) at ss_cold_3v6; 3 values from 0 to 0.5614
+Not a sign-off. Schematic of control, casc_bias, startup, kick_ref, out_src and 1 more; runs in build/sweeps/crossings/ss_cold_3v6-startup/spec
 ```
 
 ## stability at ss_cold_3v6
 
 ```
-stability ss_cold_3v6: overshoot_lo=1.739..6.844, settle_lo=1.085..4.754, overshoot_hi=0.9591..2.697, settle_hi=0.1919..0.6723, overshoot_lo_disabled_range_change=1.739, settle_lo_disabled_range_change=4.693, overshoot_lo_from_2v2_up=7.278, settle_lo_from_2v2_up=1.143, overshoot_hi_from_2v2_up=2.819, settle_hi_from_2v2_up=0.2143, overshoot_lo_from_3v6_down=6.702, settle_lo_from_3v6_down=1.118, overshoot_hi_from_3v6_down=2.671, settle_hi_from_3v6_down=0.1947, overshoot_lo_range_up=12.14, settle_lo_range_up=0.9956, overshoot_hi_range_up=0.7608, settle_hi_range_up=0, overshoot_lo_range_down=13.63, settle_lo_range_down=3.378, overshoot_hi_range_down=0.1155, settle_hi_range_down=0
-stability ss_cold_3v6 vdd=3.6: overshoot_lo=1.739..6.844, settle_lo=1.085..4.754, overshoot_hi=0.9591..2.697, settle_hi=0.1919..0.6723, overshoot_lo_disabled_range_change=1.739, settle_lo_disabled_range_change=4.693, overshoot_lo_from_2v2_up=7.278, settle_lo_from_2v2_up=1.143, overshoot_hi_from_2v2_up=2.819, settle_hi_from_2v2_up=0.2143, overshoot_lo_from_3v6_down=6.702, settle_lo_from_3v6_down=1.118, overshoot_hi_from_3v6_down=2.671, settle_hi_from_3v6_down=0.1947, overshoot_lo_range_up=12.14, settle_lo_range_up=0.9956, overshoot_hi_range_up=0.7608, settle_hi_range_up=0, overshoot_lo_range_down=13.63, settle_lo_range_down=3.378, overshoot_hi_range_down=0.1155, settle_hi_range_down=0
-row overshoot_lo, met on the schematic: 6.844 % (at most 10) at ss_cold_3v6; 4 values from 1.739 to 6.844
-row overshoot_hi, met on the schematic: 2.697 % (at most 10) at ss_cold_3v6; 3 values from 0.9591 to 2.697
-row settle_lo, met on the schematic: 4.754 us (at most 5) at ss_cold_3v6; 4 values from 1.085 to 4.754
-row settle_hi, met on the schematic: 0.6723 us (at most 5) at ss_cold_3v6; 3 values from 0.1919 to 0.6723
-row disabled_range_change, met on the schematic: 1.739 % (at most 10) at ss_cold_3v6
-row overshoot_lo_ss_cold_3v6, met on the schematic: 6.844 % (at most 10) at ss_cold_3v6 vdd=3.6; 4 values from 1.739 to 6.844
-row overshoot_hi_ss_cold_3v6, met on the schematic: 2.697 % (at most 10) at ss_cold_3v6 vdd=3.6; 3 values from 0.9591 to 2.697
-row disabled_range_change_ss_cold_3v6, met on the schematic: 1.739 % (at most 10) at ss_cold_3v6 vdd=3.6
-Not a sign-off. Schematic of control, bias_core, casc_bias, startup, kick_ref and 2 more; runs in build/sweeps/crossings/ss_cold_3v6-stability/spec
+stability ss_cold_3v6: overshoot_lo=0.01894..8.964, settle_lo=1.287..4.519, overshoot_hi=1.034..3.702, settle_hi=0.2361..1.017, overshoot_lo_disabled_range_change=0.02049, settle_lo_disabled_range_change=4.456, overshoot_lo_from_2v2_up=9.429, settle_lo_from_2v2_up=1.313, overshoot_hi_from_2v2_up=3.849, settle_hi_from_2v2_up=0.2263, overshoot_lo_from_3v6_down=8.611, settle_lo_from_3v6_down=1.32, overshoot_hi_from_3v6_down=3.675, settle_hi_from_3v6_down=0.2313, overshoot_lo_range_up=12.96, settle_lo_range_up=0.962, overshoot_hi_range_up=0.7613, settle_hi_range_up=0, overshoot_lo_range_down=15.45, settle_lo_range_down=3.331, overshoot_hi_range_down=0.1174, settle_hi_range_down=0
+stability ss_cold_3v6 vdd=3.6: overshoot_lo=0.01894..8.964, settle_lo=1.287..4.519, overshoot_hi=1.034..3.702, settle_hi=0.2361..1.017, overshoot_lo_disabled_range_change=0.02049, settle_lo_disabled_range_change=4.456, overshoot_lo_from_2v2_up=9.429, settle_lo_from_2v2_up=1.313, overshoot_hi_from_2v2_up=3.849, settle_hi_from_2v2_up=0.2263, overshoot_lo_from_3v6_down=8.611, settle_lo_from_3v6_down=1.32, overshoot_hi_from_3v6_down=3.675, settle_hi_from_3v6_down=0.2313, overshoot_lo_range_up=12.96, settle_lo_range_up=0.962, overshoot_hi_range_up=0.7613, settle_hi_range_up=0, overshoot_lo_range_down=15.45, settle_lo_range_down=3.331, overshoot_hi_range_down=0.1174, settle_hi_range_down=0
+row overshoot_lo, met on the schematic: 8.964 % (at most 10) at ss_cold_3v6; 4 values from 0.01894 to 8.964
+row overshoot_hi, met on the schematic: 3.702 % (at most 10) at ss_cold_3v6; 3 values from 1.034 to 3.702
+row settle_lo, met on the schematic: 4.519 us (at most 5) at ss_cold_3v6; 4 values from 1.287 to 4.519
+row settle_hi, met on the schematic: 1.017 us (at most 5) at ss_cold_3v6; 3 values from 0.2361 to 1.017
+row disabled_range_change, met on the schematic: 0.02049 % (at most 10) at ss_cold_3v6
+row overshoot_lo_ss_cold_3v6, met on the schematic: 8.964 % (at most 10) at ss_cold_3v6 vdd=3.6; 4 values from 0.01894 to 8.964
+row overshoot_hi_ss_cold_3v6, met on the schematic: 3.702 % (at most 10) at ss_cold_3v6 vdd=3.6; 3 values from 1.034 to 3.702
+row disabled_range_change_ss_cold_3v6, met on the schematic: 0.02049 % (at most 10) at ss_cold_3v6 vdd=3.6
+Not a sign-off. Schematic of control, casc_bias, startup, kick_ref, out_src and 1 more; runs in build/sweeps/crossings/ss_cold_3v6-stability/spec
 ```
 
 ## accuracy at ff_hot_2v2
 
 ```
-accuracy ff_hot_2v2: low_xsrc0=7.1352e-07, high_xsrc0=7.4503e-06, iout_lo=703.79..713.52, iout_hi=7.4503..7.4961, low_xsrc1=7.1352e-07, high_xsrc1=7.4503e-06, low_xsrc2=7.1352e-07, high_xsrc2=7.4503e-06, low_xsrc3=7.1352e-07, high_xsrc3=7.4503e-06, low_xsnk0=7.0379e-07, high_xsnk0=7.4961e-06, low_xsnk1=7.0379e-07, high_xsnk1=7.4961e-06, low_xsnk2=7.0379e-07, high_xsnk2=7.4961e-06, low_xsnk3=7.0379e-07, high_xsnk3=7.4961e-06
+accuracy ff_hot_2v2: low_xsrc0=7.1353e-07, high_xsrc0=7.4503e-06, iout_lo=703.79..713.52, iout_hi=7.4503..7.4961, low_xsrc1=7.1353e-07, high_xsrc1=7.4503e-06, low_xsrc2=7.1353e-07, high_xsrc2=7.4503e-06, low_xsrc3=7.1353e-07, high_xsrc3=7.4503e-06, low_xsnk0=7.0379e-07, high_xsnk0=7.4961e-06, low_xsnk1=7.0379e-07, high_xsnk1=7.4961e-06, low_xsnk2=7.0379e-07, high_xsnk2=7.4961e-06, low_xsnk3=7.0379e-07, high_xsnk3=7.4961e-06
 row iout_lo_typical, missed on the schematic: 713.525 nA (at least 475, at most 525) at ff_hot_2v2; 2 values from 703.79 to 713.52, 2 outside
 row iout_hi_typical, missed on the schematic: 7.49609 uA (at least 4.75, at most 5.25) at ff_hot_2v2; 2 values from 7.4503 to 7.4961, 2 outside
 row iout_lo_corners, met on the schematic: 713.525 nA (at least 250, at most 1000) at ff_hot_2v2; 2 values from 703.79 to 713.52
 row iout_hi_corners, met on the schematic: 7.49609 uA (at least 2.5, at most 10) at ff_hot_2v2; 2 values from 7.4503 to 7.4961
-Not a sign-off. Schematic of control, bias_core, casc_bias, startup, kick_ref and 2 more; runs in build/sweeps/crossings/ff_hot_2v2-accuracy/spec
+Not a sign-off. Schematic of control, casc_bias, startup, kick_ref, out_src and 1 more; runs in build/sweeps/crossings/ff_hot_2v2-accuracy/spec
 ```
 
 ## startup at ff_hot_2v2
 
 ```
-startup ff_hot_2v2: t_lo=0..3.696, t_hi=0..1.694
-row startup_lo, met on the schematic: 3.696 us (at most 10) at ff_hot_2v2; 3 values from 0 to 3.696
-row startup_hi, met on the schematic: 1.694 us (at most 10) at ff_hot_2v2; 3 values from 0 to 1.694
-Not a sign-off. Schematic of control, bias_core, casc_bias, startup, kick_ref and 2 more; runs in build/sweeps/crossings/ff_hot_2v2-startup/spec
+startup ff_hot_2v2: t_lo=0..2.904, t_hi=0..0.8717
+row startup_lo, met on the schematic: 2.904 us (at most 10) at ff_hot_2v2; 3 values from 0 to 2.904
+row startup_hi, met on the schematic: 0.8717 us (at most 10) at ff_hot_2v2; 3 values from 0 to 0.8717
+Not a sign-off. Schematic of control, casc_bias, startup, kick_ref, out_src and 1 more; runs in build/sweeps/crossings/ff_hot_2v2-startup/spec
 ```
 
 ## stability at ff_hot_2v2
 
 ```
-stability ff_hot_2v2: overshoot_lo=7.833e-05..3.649, settle_lo=0.6521..3.113, overshoot_hi=1.298..5.904, settle_hi=0.1284..0.7714, overshoot_lo_disabled_range_change=0.001962, settle_lo_disabled_range_change=3.085, overshoot_lo_from_2v2_up=3.897, settle_lo_from_2v2_up=0.7601, overshoot_hi_from_2v2_up=1.371, settle_hi_from_2v2_up=0.1375, overshoot_lo_from_3v6_down=3.758, settle_lo_from_3v6_down=0.6637, overshoot_hi_from_3v6_down=1.348, settle_hi_from_3v6_down=0.1295, overshoot_lo_range_up=7.466, settle_lo_range_up=0.8272, overshoot_hi_range_up=0.2983, settle_hi_range_up=0, overshoot_lo_range_down=12.06, settle_lo_range_down=2.763, overshoot_hi_range_down=0.05306, settle_hi_range_down=0
-stability ff_hot_2v2 vdd=3.6: overshoot_lo=0.113..3.656, settle_lo=0.6563..2.972, overshoot_hi=1.298..3.147, settle_hi=0.1278..0.603, overshoot_lo_disabled_range_change=0.1243, settle_lo_disabled_range_change=2.972, overshoot_lo_from_2v2_up=3.897, settle_lo_from_2v2_up=0.7524, overshoot_hi_from_2v2_up=1.371, settle_hi_from_2v2_up=0.1368, overshoot_lo_from_3v6_down=3.768, settle_lo_from_3v6_down=0.6755, overshoot_hi_from_3v6_down=1.348, settle_hi_from_3v6_down=0.1304, overshoot_lo_range_up=7.535, settle_lo_range_up=0.8056, overshoot_hi_range_up=0.2982, settle_hi_range_up=0, overshoot_lo_range_down=12.05, settle_lo_range_down=2.753, overshoot_hi_range_down=0.05312, settle_hi_range_down=0
-row overshoot_lo, met on the schematic: 3.649 % (at most 10) at ff_hot_2v2; 4 values from 7.833e-05 to 3.649
-row overshoot_hi, met on the schematic: 5.904 % (at most 10) at ff_hot_2v2; 3 values from 1.298 to 5.904
-row settle_lo, met on the schematic: 3.113 us (at most 5) at ff_hot_2v2; 4 values from 0.6521 to 3.113
-row settle_hi, met on the schematic: 0.7714 us (at most 5) at ff_hot_2v2; 3 values from 0.1284 to 0.7714
-row disabled_range_change, met on the schematic: 0.001962 % (at most 10) at ff_hot_2v2
-row overshoot_lo_ss_cold_3v6, met on the schematic: 3.656 % (at most 10) at ff_hot_2v2 vdd=3.6; 4 values from 0.113 to 3.656
-row overshoot_hi_ss_cold_3v6, met on the schematic: 3.147 % (at most 10) at ff_hot_2v2 vdd=3.6; 3 values from 1.298 to 3.147
-row disabled_range_change_ss_cold_3v6, met on the schematic: 0.1243 % (at most 10) at ff_hot_2v2 vdd=3.6
-Not a sign-off. Schematic of control, bias_core, casc_bias, startup, kick_ref and 2 more; runs in build/sweeps/crossings/ff_hot_2v2-stability/spec
+stability ff_hot_2v2: overshoot_lo=0.0172..4.543, settle_lo=0.851..3.002, overshoot_hi=1.839..7.034, settle_hi=0.1682..0.8016, overshoot_lo_disabled_range_change=0.04019, settle_lo_disabled_range_change=3.002, overshoot_lo_from_2v2_up=5.09, settle_lo_from_2v2_up=0.9469, overshoot_hi_from_2v2_up=1.918, settle_hi_from_2v2_up=0.1723, overshoot_lo_from_3v6_down=2.757, settle_lo_from_3v6_down=0.9007, overshoot_hi_from_3v6_down=1.886, settle_hi_from_3v6_down=0.169, overshoot_lo_range_up=8.469, settle_lo_range_up=0.8385, overshoot_hi_range_up=0.2993, settle_hi_range_up=0, overshoot_lo_range_down=14.09, settle_lo_range_down=2.755, overshoot_hi_range_down=0.05561, settle_hi_range_down=0
+stability ff_hot_2v2 vdd=3.6: overshoot_lo=0.1773..4.543, settle_lo=0.8726..3.036, overshoot_hi=1.17..1.903, settle_hi=0.1703..0.5869, overshoot_lo_disabled_range_change=0.1872, settle_lo_disabled_range_change=3.036, overshoot_lo_from_2v2_up=5.09, settle_lo_from_2v2_up=0.9408, overshoot_hi_from_2v2_up=1.918, settle_hi_from_2v2_up=0.1798, overshoot_lo_from_3v6_down=2.758, settle_lo_from_3v6_down=0.8778, overshoot_hi_from_3v6_down=1.886, settle_hi_from_3v6_down=0.1739, overshoot_lo_range_up=8.441, settle_lo_range_up=0.8323, overshoot_hi_range_up=0.2993, settle_hi_range_up=0, overshoot_lo_range_down=14.09, settle_lo_range_down=2.761, overshoot_hi_range_down=0.05568, settle_hi_range_down=0
+row overshoot_lo, met on the schematic: 4.543 % (at most 10) at ff_hot_2v2; 4 values from 0.0172 to 4.543
+row overshoot_hi, met on the schematic: 7.034 % (at most 10) at ff_hot_2v2; 3 values from 1.839 to 7.034
+row settle_lo, met on the schematic: 3.002 us (at most 5) at ff_hot_2v2; 4 values from 0.851 to 3.002
+row settle_hi, met on the schematic: 0.8016 us (at most 5) at ff_hot_2v2; 3 values from 0.1682 to 0.8016
+row disabled_range_change, met on the schematic: 0.04019 % (at most 10) at ff_hot_2v2
+row overshoot_lo_ss_cold_3v6, met on the schematic: 4.543 % (at most 10) at ff_hot_2v2 vdd=3.6; 4 values from 0.1773 to 4.543
+row overshoot_hi_ss_cold_3v6, met on the schematic: 1.903 % (at most 10) at ff_hot_2v2 vdd=3.6; 3 values from 1.17 to 1.903
+row disabled_range_change_ss_cold_3v6, met on the schematic: 0.1872 % (at most 10) at ff_hot_2v2 vdd=3.6
+Not a sign-off. Schematic of control, casc_bias, startup, kick_ref, out_src and 1 more; runs in build/sweeps/crossings/ff_hot_2v2-stability/spec
 ```
 
 ## accuracy at ss_cold_bcs
@@ -84,66 +84,66 @@ row iout_lo_typical, missed on the schematic: 438.78 nA (at least 475, at most 5
 row iout_hi_typical, missed on the schematic: 4.4102 uA (at least 4.75, at most 5.25) at ss_cold_bcs; 2 values from 4.4102 to 4.4244, 2 outside
 row iout_lo_corners, met on the schematic: 438.78 nA (at least 250, at most 1000) at ss_cold_bcs; 2 values from 438.78 to 442.61
 row iout_hi_corners, met on the schematic: 4.4102 uA (at least 2.5, at most 10) at ss_cold_bcs; 2 values from 4.4102 to 4.4244
-Not a sign-off. Schematic of control, bias_core, casc_bias, startup, kick_ref and 2 more; runs in build/sweeps/crossings/ss_cold_bcs-accuracy/spec
+Not a sign-off. Schematic of control, casc_bias, startup, kick_ref, out_src and 1 more; runs in build/sweeps/crossings/ss_cold_bcs-accuracy/spec
 ```
 
 ## startup at ss_cold_bcs
 
 ```
-startup ss_cold_bcs: t_lo=0..4.112, t_hi=0..0.6922
-row startup_lo, met on the schematic: 4.112 us (at most 10) at ss_cold_bcs; 3 values from 0 to 4.112
-row startup_hi, met on the schematic: 0.6922 us (at most 10) at ss_cold_bcs; 3 values from 0 to 0.6922
-Not a sign-off. Schematic of control, bias_core, casc_bias, startup, kick_ref and 2 more; runs in build/sweeps/crossings/ss_cold_bcs-startup/spec
+startup ss_cold_bcs: t_lo=0..4.359, t_hi=0..0.7112
+row startup_lo, met on the schematic: 4.359 us (at most 10) at ss_cold_bcs; 3 values from 0 to 4.359
+row startup_hi, met on the schematic: 0.7112 us (at most 10) at ss_cold_bcs; 3 values from 0 to 0.7112
+Not a sign-off. Schematic of control, casc_bias, startup, kick_ref, out_src and 1 more; runs in build/sweeps/crossings/ss_cold_bcs-startup/spec
 ```
 
 ## stability at ss_cold_bcs
 
 ```
-stability ss_cold_bcs: overshoot_lo=0.5283..6.573, settle_lo=0.8532..2.818, overshoot_hi=2.338..6.451, settle_hi=0.1761..0.8238, overshoot_lo_disabled_range_change=0.5321, settle_lo_disabled_range_change=2.74, overshoot_lo_from_2v2_up=7.005, settle_lo_from_2v2_up=0.8772, overshoot_hi_from_2v2_up=2.47, settle_hi_from_2v2_up=0.1861, overshoot_lo_from_3v6_down=6.43, settle_lo_from_3v6_down=0.8741, overshoot_hi_from_3v6_down=2.352, settle_hi_from_3v6_down=0.1759, overshoot_lo_range_up=14.3, settle_lo_range_up=0.7569, overshoot_hi_range_up=0.7054, settle_hi_range_up=0, overshoot_lo_range_down=18.46, settle_lo_range_down=2.566, overshoot_hi_range_down=0.1012, settle_hi_range_down=0
-stability ss_cold_bcs vdd=3.6: overshoot_lo=2.167..6.573, settle_lo=0.8486..3.472, overshoot_hi=0.738..2.373, settle_hi=0.1756..0.6116, overshoot_lo_disabled_range_change=2.167, settle_lo_disabled_range_change=3.472, overshoot_lo_from_2v2_up=7.005, settle_lo_from_2v2_up=0.8807, overshoot_hi_from_2v2_up=2.47, settle_hi_from_2v2_up=0.1871, overshoot_lo_from_3v6_down=6.43, settle_lo_from_3v6_down=0.8962, overshoot_hi_from_3v6_down=2.353, settle_hi_from_3v6_down=0.1847, overshoot_lo_range_up=14.31, settle_lo_range_up=0.7565, overshoot_hi_range_up=0.6972, settle_hi_range_up=0, overshoot_lo_range_down=18.44, settle_lo_range_down=2.543, overshoot_hi_range_down=0.1041, settle_hi_range_down=0
-row overshoot_lo, met on the schematic: 6.573 % (at most 10) at ss_cold_bcs; 4 values from 0.5283 to 6.573
-row overshoot_hi, met on the schematic: 6.451 % (at most 10) at ss_cold_bcs; 3 values from 2.338 to 6.451
-row settle_lo, met on the schematic: 2.818 us (at most 5) at ss_cold_bcs; 4 values from 0.8532 to 2.818
-row settle_hi, met on the schematic: 0.8238 us (at most 5) at ss_cold_bcs; 3 values from 0.1761 to 0.8238
-row disabled_range_change, met on the schematic: 0.5321 % (at most 10) at ss_cold_bcs
-row overshoot_lo_ss_cold_3v6, met on the schematic: 6.573 % (at most 10) at ss_cold_bcs vdd=3.6; 4 values from 2.167 to 6.573
-row overshoot_hi_ss_cold_3v6, met on the schematic: 2.373 % (at most 10) at ss_cold_bcs vdd=3.6; 3 values from 0.738 to 2.373
-row disabled_range_change_ss_cold_3v6, met on the schematic: 2.167 % (at most 10) at ss_cold_bcs vdd=3.6
-Not a sign-off. Schematic of control, bias_core, casc_bias, startup, kick_ref and 2 more; runs in build/sweeps/crossings/ss_cold_bcs-stability/spec
+stability ss_cold_bcs: overshoot_lo=0.07548..8.858, settle_lo=0.9988..2.878, overshoot_hi=3.334..7.045, settle_hi=0.1917..0.829, overshoot_lo_disabled_range_change=0.07548, settle_lo_disabled_range_change=2.719, overshoot_lo_from_2v2_up=9.323, settle_lo_from_2v2_up=0.9994, overshoot_hi_from_2v2_up=3.478, settle_hi_from_2v2_up=0.2085, overshoot_lo_from_3v6_down=8.501, settle_lo_from_3v6_down=1.036, overshoot_hi_from_3v6_down=3.346, settle_hi_from_3v6_down=0.2063, overshoot_lo_range_up=15.28, settle_lo_range_up=0.7509, overshoot_hi_range_up=0.7059, settle_hi_range_up=0, overshoot_lo_range_down=20.66, settle_lo_range_down=2.536, overshoot_hi_range_down=0.1049, settle_hi_range_down=0
+stability ss_cold_bcs vdd=3.6: overshoot_lo=0.05604..8.859, settle_lo=1.001..3.321, overshoot_hi=1.102..3.368, settle_hi=0.2035..0.6411, overshoot_lo_disabled_range_change=0.05926, settle_lo_disabled_range_change=3.294, overshoot_lo_from_2v2_up=9.323, settle_lo_from_2v2_up=0.9828, overshoot_hi_from_2v2_up=3.477, settle_hi_from_2v2_up=0.2021, overshoot_lo_from_3v6_down=8.501, settle_lo_from_3v6_down=1.049, overshoot_hi_from_3v6_down=3.345, settle_hi_from_3v6_down=0.2148, overshoot_lo_range_up=15.28, settle_lo_range_up=0.7392, overshoot_hi_range_up=0.7016, settle_hi_range_up=0, overshoot_lo_range_down=20.68, settle_lo_range_down=2.553, overshoot_hi_range_down=0.1068, settle_hi_range_down=0
+row overshoot_lo, met on the schematic: 8.858 % (at most 10) at ss_cold_bcs; 4 values from 0.07548 to 8.858
+row overshoot_hi, met on the schematic: 7.045 % (at most 10) at ss_cold_bcs; 3 values from 3.334 to 7.045
+row settle_lo, met on the schematic: 2.878 us (at most 5) at ss_cold_bcs; 4 values from 0.9988 to 2.878
+row settle_hi, met on the schematic: 0.829 us (at most 5) at ss_cold_bcs; 3 values from 0.1917 to 0.829
+row disabled_range_change, met on the schematic: 0.07548 % (at most 10) at ss_cold_bcs
+row overshoot_lo_ss_cold_3v6, met on the schematic: 8.859 % (at most 10) at ss_cold_bcs vdd=3.6; 4 values from 0.05604 to 8.859
+row overshoot_hi_ss_cold_3v6, met on the schematic: 3.368 % (at most 10) at ss_cold_bcs vdd=3.6; 3 values from 1.102 to 3.368
+row disabled_range_change_ss_cold_3v6, met on the schematic: 0.05926 % (at most 10) at ss_cold_bcs vdd=3.6
+Not a sign-off. Schematic of control, casc_bias, startup, kick_ref, out_src and 1 more; runs in build/sweeps/crossings/ss_cold_bcs-stability/spec
 ```
 
 ## accuracy at ff_hot_wcs
 
 ```
-accuracy ff_hot_wcs: low_xsrc0=5.9397e-07, high_xsrc0=6.0691e-06, iout_lo=587.85..593.97, iout_hi=6.0691..6.101, low_xsrc1=5.9397e-07, high_xsrc1=6.0691e-06, low_xsrc2=5.9397e-07, high_xsrc2=6.0691e-06, low_xsrc3=5.9397e-07, high_xsrc3=6.0691e-06, low_xsnk0=5.8785e-07, high_xsnk0=6.101e-06, low_xsnk1=5.8785e-07, high_xsnk1=6.101e-06, low_xsnk2=5.8785e-07, high_xsnk2=6.101e-06, low_xsnk3=5.8785e-07, high_xsnk3=6.101e-06
-row iout_lo_typical, missed on the schematic: 593.97 nA (at least 475, at most 525) at ff_hot_wcs; 2 values from 587.85 to 593.97, 2 outside
-row iout_hi_typical, missed on the schematic: 6.10096 uA (at least 4.75, at most 5.25) at ff_hot_wcs; 2 values from 6.0691 to 6.101, 2 outside
-row iout_lo_corners, met on the schematic: 587.854 nA (at least 250, at most 1000) at ff_hot_wcs; 2 values from 587.85 to 593.97
-row iout_hi_corners, met on the schematic: 6.06907 uA (at least 2.5, at most 10) at ff_hot_wcs; 2 values from 6.0691 to 6.101
-Not a sign-off. Schematic of control, bias_core, casc_bias, startup, kick_ref and 2 more; runs in build/sweeps/crossings/ff_hot_wcs-accuracy/spec
+accuracy ff_hot_wcs: low_xsrc0=5.9387e-07, high_xsrc0=6.069e-06, iout_lo=587.75..593.87, iout_hi=6.069..6.1009, low_xsrc1=5.9387e-07, high_xsrc1=6.069e-06, low_xsrc2=5.9387e-07, high_xsrc2=6.069e-06, low_xsrc3=5.9387e-07, high_xsrc3=6.069e-06, low_xsnk0=5.8775e-07, high_xsnk0=6.1009e-06, low_xsnk1=5.8775e-07, high_xsnk1=6.1009e-06, low_xsnk2=5.8775e-07, high_xsnk2=6.1009e-06, low_xsnk3=5.8775e-07, high_xsnk3=6.1009e-06
+row iout_lo_typical, missed on the schematic: 593.871 nA (at least 475, at most 525) at ff_hot_wcs; 2 values from 587.75 to 593.87, 2 outside
+row iout_hi_typical, missed on the schematic: 6.10091 uA (at least 4.75, at most 5.25) at ff_hot_wcs; 2 values from 6.069 to 6.1009, 2 outside
+row iout_lo_corners, met on the schematic: 587.752 nA (at least 250, at most 1000) at ff_hot_wcs; 2 values from 587.75 to 593.87
+row iout_hi_corners, met on the schematic: 6.06902 uA (at least 2.5, at most 10) at ff_hot_wcs; 2 values from 6.069 to 6.1009
+Not a sign-off. Schematic of control, casc_bias, startup, kick_ref, out_src and 1 more; runs in build/sweeps/crossings/ff_hot_wcs-accuracy/spec
 ```
 
 ## startup at ff_hot_wcs
 
 ```
-startup ff_hot_wcs: t_lo=0..3.877, t_hi=0..1.755
-row startup_lo, met on the schematic: 3.877 us (at most 10) at ff_hot_wcs; 3 values from 0 to 3.877
-row startup_hi, met on the schematic: 1.755 us (at most 10) at ff_hot_wcs; 3 values from 0 to 1.755
-Not a sign-off. Schematic of control, bias_core, casc_bias, startup, kick_ref and 2 more; runs in build/sweeps/crossings/ff_hot_wcs-startup/spec
+startup ff_hot_wcs: t_lo=0..3.161, t_hi=0..0.6369
+row startup_lo, met on the schematic: 3.161 us (at most 10) at ff_hot_wcs; 3 values from 0 to 3.161
+row startup_hi, met on the schematic: 0.6369 us (at most 10) at ff_hot_wcs; 3 values from 0 to 0.6369
+Not a sign-off. Schematic of control, casc_bias, startup, kick_ref, out_src and 1 more; runs in build/sweeps/crossings/ff_hot_wcs-startup/spec
 ```
 
 ## stability at ff_hot_wcs
 
 ```
-stability ff_hot_wcs: overshoot_lo=0.03907..6.236, settle_lo=0.8052..3.961, overshoot_hi=0.06097..1.537, settle_hi=0.1585..0.7064, overshoot_lo_disabled_range_change=0.05251, settle_lo_disabled_range_change=3.961, overshoot_lo_from_2v2_up=4.055, settle_lo_from_2v2_up=0.9555, overshoot_hi_from_2v2_up=1.58, settle_hi_from_2v2_up=0.166, overshoot_lo_from_3v6_down=6.354, settle_lo_from_3v6_down=0.8393, overshoot_hi_from_3v6_down=1.513, settle_hi_from_3v6_down=0.1579, overshoot_lo_range_up=6.317, settle_lo_range_up=1.087, overshoot_hi_range_up=0.3238, settle_hi_range_up=0, overshoot_lo_range_down=7.883, settle_lo_range_down=3.515, overshoot_hi_range_down=0.05912, settle_hi_range_down=0
-stability ff_hot_wcs vdd=3.6: overshoot_lo=0.03907..6.236, settle_lo=0.8052..3.961, overshoot_hi=0.06097..1.537, settle_hi=0.1585..0.7064, overshoot_lo_disabled_range_change=0.05251, settle_lo_disabled_range_change=3.961, overshoot_lo_from_2v2_up=4.055, settle_lo_from_2v2_up=0.9555, overshoot_hi_from_2v2_up=1.58, settle_hi_from_2v2_up=0.166, overshoot_lo_from_3v6_down=6.354, settle_lo_from_3v6_down=0.8393, overshoot_hi_from_3v6_down=1.513, settle_hi_from_3v6_down=0.1579, overshoot_lo_range_up=6.317, settle_lo_range_up=1.087, overshoot_hi_range_up=0.3238, settle_hi_range_up=0, overshoot_lo_range_down=7.883, settle_lo_range_down=3.515, overshoot_hi_range_down=0.05912, settle_hi_range_down=0
-row overshoot_lo, met on the schematic: 6.236 % (at most 10) at ff_hot_wcs; 4 values from 0.03907 to 6.236
-row overshoot_hi, met on the schematic: 1.537 % (at most 10) at ff_hot_wcs; 3 values from 0.06097 to 1.537
-row settle_lo, met on the schematic: 3.961 us (at most 5) at ff_hot_wcs; 4 values from 0.8052 to 3.961
-row settle_hi, met on the schematic: 0.7064 us (at most 5) at ff_hot_wcs; 3 values from 0.1585 to 0.7064
-row disabled_range_change, met on the schematic: 0.05251 % (at most 10) at ff_hot_wcs
-row overshoot_lo_ss_cold_3v6, met on the schematic: 6.236 % (at most 10) at ff_hot_wcs vdd=3.6; 4 values from 0.03907 to 6.236
-row overshoot_hi_ss_cold_3v6, met on the schematic: 1.537 % (at most 10) at ff_hot_wcs vdd=3.6; 3 values from 0.06097 to 1.537
-row disabled_range_change_ss_cold_3v6, met on the schematic: 0.05251 % (at most 10) at ff_hot_wcs vdd=3.6
-Not a sign-off. Schematic of control, bias_core, casc_bias, startup, kick_ref and 2 more; runs in build/sweeps/crossings/ff_hot_wcs-stability/spec
+stability ff_hot_wcs: overshoot_lo=0.07554..5.444, settle_lo=1.12..3.987, overshoot_hi=0.06081..2.089, settle_hi=0.2003..0.7205, overshoot_lo_disabled_range_change=0.08962, settle_lo_disabled_range_change=3.959, overshoot_lo_from_2v2_up=5.156, settle_lo_from_2v2_up=1.191, overshoot_hi_from_2v2_up=2.143, settle_hi_from_2v2_up=0.1994, overshoot_lo_from_3v6_down=5.589, settle_lo_from_3v6_down=1.135, overshoot_hi_from_3v6_down=2.065, settle_hi_from_3v6_down=0.1938, overshoot_lo_range_up=7.095, settle_lo_range_up=1.059, overshoot_hi_range_up=0.3241, settle_hi_range_up=0, overshoot_lo_range_down=9.321, settle_lo_range_down=3.54, overshoot_hi_range_down=0.06135, settle_hi_range_down=0
+stability ff_hot_wcs vdd=3.6: overshoot_lo=0.07554..5.444, settle_lo=1.12..3.987, overshoot_hi=0.06081..2.089, settle_hi=0.2003..0.7205, overshoot_lo_disabled_range_change=0.08962, settle_lo_disabled_range_change=3.959, overshoot_lo_from_2v2_up=5.156, settle_lo_from_2v2_up=1.191, overshoot_hi_from_2v2_up=2.143, settle_hi_from_2v2_up=0.1994, overshoot_lo_from_3v6_down=5.589, settle_lo_from_3v6_down=1.135, overshoot_hi_from_3v6_down=2.065, settle_hi_from_3v6_down=0.1938, overshoot_lo_range_up=7.095, settle_lo_range_up=1.059, overshoot_hi_range_up=0.3241, settle_hi_range_up=0, overshoot_lo_range_down=9.321, settle_lo_range_down=3.54, overshoot_hi_range_down=0.06135, settle_hi_range_down=0
+row overshoot_lo, met on the schematic: 5.444 % (at most 10) at ff_hot_wcs; 4 values from 0.07554 to 5.444
+row overshoot_hi, met on the schematic: 2.089 % (at most 10) at ff_hot_wcs; 3 values from 0.06081 to 2.089
+row settle_lo, met on the schematic: 3.987 us (at most 5) at ff_hot_wcs; 4 values from 1.12 to 3.987
+row settle_hi, met on the schematic: 0.7205 us (at most 5) at ff_hot_wcs; 3 values from 0.2003 to 0.7205
+row disabled_range_change, met on the schematic: 0.08962 % (at most 10) at ff_hot_wcs
+row overshoot_lo_ss_cold_3v6, met on the schematic: 5.444 % (at most 10) at ff_hot_wcs vdd=3.6; 4 values from 0.07554 to 5.444
+row overshoot_hi_ss_cold_3v6, met on the schematic: 2.089 % (at most 10) at ff_hot_wcs vdd=3.6; 3 values from 0.06081 to 2.089
+row disabled_range_change_ss_cold_3v6, met on the schematic: 0.08962 % (at most 10) at ff_hot_wcs vdd=3.6
+Not a sign-off. Schematic of control, casc_bias, startup, kick_ref, out_src and 1 more; runs in build/sweeps/crossings/ff_hot_wcs-stability/spec
 ```
