@@ -94,38 +94,29 @@ def temperature_figure(run_dir, out):
     figure.savefig(out / "iout_temperature.png", dpi=90)
 
 
-def supply_figure(run_dir, out):
+def transistor_figure(run_dir, out, bench, prefix, points, xlabel, legend, name):
+    """Source output on both ranges at the three corners, from the currents that a bench wrote."""
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2))
+    for corner, style in CORNERS.items():
+        time, columns = load(run_dir / bench / corner / "currents.dat")
+        for axis, (_, long_name, scale, title) in zip(axes, RANGES):
+            curve = points(time, [i * scale for i in columns[f"{prefix}_{long_name}_src0"]])
+            axis.plot([x for x, _ in curve], [y for _, y in curve], color=style["color"], label=legend(corner, style))
+            axis.set_title(title, fontsize=9)
+            axis.set_xlabel(xlabel)
+            axis.grid(True, alpha=0.3)
+    axes[0].legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / name, dpi=90)
+
+
+def supply_points(time, currents):
     start, stop, low, high = LINE_RAMP
-    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2))
-    for corner, style in CORNERS.items():
-        time, columns = load(run_dir / "line" / corner / "currents.dat")
-        for axis, (_, long_name, scale, title) in zip(axes, RANGES):
-            points = [(low + (t - start) / (stop - start) * (high - low), i * scale)
-                      for t, i in zip(time, columns[f"dut_{long_name}_src0"]) if start <= t <= stop]
-            axis.plot([v for v, _ in points], [i for _, i in points], color=style["color"],
-                      label=f"{corner}, {style['temperature']:g} C")
-            axis.set_title(title, fontsize=9)
-            axis.set_xlabel("supply (V)")
-            axis.grid(True, alpha=0.3)
-    axes[0].legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out / "iout_supply.png", dpi=90)
+    return [(low + (t - start) / (stop - start) * (high - low), i) for t, i in zip(time, currents) if start <= t <= stop]
 
 
-def enable_figure(run_dir, out):
-    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2))
-    for corner, style in CORNERS.items():
-        time, columns = load(run_dir / "stability" / corner / "currents.dat")
-        for axis, (_, long_name, scale, title) in zip(axes, RANGES):
-            points = [((t - EN_EDGE) * 1e6, i * scale) for t, i in zip(time, columns[f"main_{long_name}_src0"])
-                      if EN_EDGE - 2e-6 <= t <= EN_EDGE + 20e-6]
-            axis.plot([t for t, _ in points], [i for _, i in points], color=style["color"], label=corner)
-            axis.set_title(title, fontsize=9)
-            axis.set_xlabel("time after EN (us)")
-            axis.grid(True, alpha=0.3)
-    axes[0].legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out / "en_response.png", dpi=90)
+def enable_points(time, currents):
+    return [((t - EN_EDGE) * 1e6, i) for t, i in zip(time, currents) if EN_EDGE - 2e-6 <= t <= EN_EDGE + 20e-6]
 
 
 def main():
@@ -133,8 +124,10 @@ def main():
         raise SystemExit("usage: plot_datasheet.py SIGNOFF_SPEC_DIR OUT_DIR")
     run_dir, out = pathlib.Path(sys.argv[1]), pathlib.Path(sys.argv[2])
     temperature_figure(run_dir, out)
-    supply_figure(run_dir, out)
-    enable_figure(run_dir, out)
+    transistor_figure(run_dir, out, "line", "dut", supply_points, "supply (V)",
+                      lambda corner, style: f"{corner}, {style['temperature']:g} C", "iout_supply.png")
+    transistor_figure(run_dir, out, "stability", "main", enable_points, "time after EN (us)",
+                      lambda corner, style: corner, "en_response.png")
 
 
 if __name__ == "__main__":

@@ -28,51 +28,55 @@ module giebel_bias (
            + hot * (celsius + 40.0) * (celsius - 27.0) / ((125.0 + 40.0) * (125.0 - 27.0));
   endfunction
 
+  // SUPPLY DEPENDENCE
+  // a characterised value at 3.3 V with its relative change per volt, both against temperature
+  function automatic real supply_factor(input real line_cold, input real line_room, input real line_hot,
+                                        input real supply, input real celsius);
+    supply_factor = 1.0 + tcurve(line_cold, line_room, line_hot, celsius) * (supply - NOMINAL_SUPPLY);
+  endfunction
+
+  function automatic real characterised(input real cold, input real room, input real hot, input real line_cold,
+                                        input real line_room, input real line_hot, input real supply,
+                                        input real celsius);
+    characterised = tcurve(cold, room, hot, celsius) * supply_factor(line_cold, line_room, line_hot, supply, celsius);
+  endfunction
+
   // LOOP
   // The pair's gate voltages differ by eta * UT * ln(8 * kcore) across the string R, where kcore is
   // MP1's copy of the diode current and eta the pair's departure from weak inversion.
   function automatic real loop_current(input logic high, input real supply, input real celsius);
-    real step, heat, thermal, resistance, eta, kcore;
-    step = supply - NOMINAL_SUPPLY;
+    real heat, thermal, resistance, eta, kcore;
     heat = celsius - ROOM;
     thermal = BOLTZMANN * (celsius + 273.15) / CHARGE;
     if (high) begin
       resistance = R_HI * (1.0 + R_HI_TC1 * heat + R_HI_TC2 * heat * heat)
-                 * (1.0 + tcurve(R_HI_LINE_COLD, R_HI_LINE_ROOM, R_HI_LINE_HOT, celsius) * step);
+                 * supply_factor(R_HI_LINE_COLD, R_HI_LINE_ROOM, R_HI_LINE_HOT, supply, celsius);
       eta = tcurve(ETA_HI_COLD, ETA_HI_ROOM, ETA_HI_HOT, celsius);
-      kcore = tcurve(KCORE_HI_COLD, KCORE_HI_ROOM, KCORE_HI_HOT, celsius)
-            * (1.0 + tcurve(KCORE_HI_LINE_COLD, KCORE_HI_LINE_ROOM, KCORE_HI_LINE_HOT, celsius) * step);
+      kcore = characterised(KCORE_HI_COLD, KCORE_HI_ROOM, KCORE_HI_HOT,
+                            KCORE_HI_LINE_COLD, KCORE_HI_LINE_ROOM, KCORE_HI_LINE_HOT, supply, celsius);
     end else begin
       resistance = R_LO * (1.0 + R_LO_TC1 * heat + R_LO_TC2 * heat * heat)
-                 * (1.0 + tcurve(R_LO_LINE_COLD, R_LO_LINE_ROOM, R_LO_LINE_HOT, celsius) * step);
+                 * supply_factor(R_LO_LINE_COLD, R_LO_LINE_ROOM, R_LO_LINE_HOT, supply, celsius);
       eta = tcurve(ETA_LO_COLD, ETA_LO_ROOM, ETA_LO_HOT, celsius);
-      kcore = tcurve(KCORE_LO_COLD, KCORE_LO_ROOM, KCORE_LO_HOT, celsius)
-            * (1.0 + tcurve(KCORE_LO_LINE_COLD, KCORE_LO_LINE_ROOM, KCORE_LO_LINE_HOT, celsius) * step);
+      kcore = characterised(KCORE_LO_COLD, KCORE_LO_ROOM, KCORE_LO_HOT,
+                            KCORE_LO_LINE_COLD, KCORE_LO_LINE_ROOM, KCORE_LO_LINE_HOT, supply, celsius);
     end
     loop_current = eta * thermal * $ln(PAIR_RATIO * kcore) / resistance;
   endfunction
 
   // MIRRORS
   function automatic real source_ratio(input logic high, input real supply, input real celsius);
-    if (high)
-      source_ratio = tcurve(KSRC_HI_COLD, KSRC_HI_ROOM, KSRC_HI_HOT, celsius)
-                   * (1.0 + tcurve(KSRC_HI_LINE_COLD, KSRC_HI_LINE_ROOM, KSRC_HI_LINE_HOT, celsius)
-                   * (supply - NOMINAL_SUPPLY));
-    else
-      source_ratio = tcurve(KSRC_LO_COLD, KSRC_LO_ROOM, KSRC_LO_HOT, celsius)
-                   * (1.0 + tcurve(KSRC_LO_LINE_COLD, KSRC_LO_LINE_ROOM, KSRC_LO_LINE_HOT, celsius)
-                   * (supply - NOMINAL_SUPPLY));
+    source_ratio = high ? characterised(KSRC_HI_COLD, KSRC_HI_ROOM, KSRC_HI_HOT,
+                                        KSRC_HI_LINE_COLD, KSRC_HI_LINE_ROOM, KSRC_HI_LINE_HOT, supply, celsius)
+                        : characterised(KSRC_LO_COLD, KSRC_LO_ROOM, KSRC_LO_HOT,
+                                        KSRC_LO_LINE_COLD, KSRC_LO_LINE_ROOM, KSRC_LO_LINE_HOT, supply, celsius);
   endfunction
 
   function automatic real sink_ratio(input logic high, input real supply, input real celsius);
-    if (high)
-      sink_ratio = tcurve(KSNK_HI_COLD, KSNK_HI_ROOM, KSNK_HI_HOT, celsius)
-                 * (1.0 + tcurve(KSNK_HI_LINE_COLD, KSNK_HI_LINE_ROOM, KSNK_HI_LINE_HOT, celsius)
-                 * (supply - NOMINAL_SUPPLY));
-    else
-      sink_ratio = tcurve(KSNK_LO_COLD, KSNK_LO_ROOM, KSNK_LO_HOT, celsius)
-                 * (1.0 + tcurve(KSNK_LO_LINE_COLD, KSNK_LO_LINE_ROOM, KSNK_LO_LINE_HOT, celsius)
-                 * (supply - NOMINAL_SUPPLY));
+    sink_ratio = high ? characterised(KSNK_HI_COLD, KSNK_HI_ROOM, KSNK_HI_HOT,
+                                      KSNK_HI_LINE_COLD, KSNK_HI_LINE_ROOM, KSNK_HI_LINE_HOT, supply, celsius)
+                      : characterised(KSNK_LO_COLD, KSNK_LO_ROOM, KSNK_LO_HOT,
+                                      KSNK_LO_LINE_COLD, KSNK_LO_LINE_ROOM, KSNK_LO_LINE_HOT, supply, celsius);
   endfunction
 
   // START-UP
