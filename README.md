@@ -22,7 +22,7 @@ Giebel-Bias is a self-biased master bias current generator for the analog periph
 
 ## Results
 
-doc/datasheet.md gives every figure of the specification with its limit, the run that made it, and whether it comes from the model, the schematic or the extracted core, together with the main curves and the area. In short, every row of the specification is met at the three corners with bias_core extracted, and the real-number model stays within RESULT_MODEL of the transistors. The items still open are listed in signoff/pending, which CI prints.
+doc/datasheet.md gives every figure of the specification with its limit, the run that made it, and whether it comes from the model, the schematic or the extracted core, together with the main curves and the area. In short, every row of the specification is met at the three corners with bias_core extracted, and the real-number model stays within 1.01% of the transistors at every corner (CI run of commit d42a5ab). The items still open are listed in signoff/pending, which CI prints.
 
 ## Layout
 
@@ -30,7 +30,7 @@ bias_core is drawn by layout/bias_core.tcl (doc/bias_core_layout.png, rendered b
 
 | Figure | Value | Run |
 |---|---|---|
-| Area as drawn (bias_core.area_um2) | 3789.9 um2 | signoff run signoff/bias_core.toml in .ci/run, commit 7d8d925 |
+| Area as drawn (bias_core.area_um2) | 3789.9 um2 | signoff run signoff/bias_core.toml in .ci/run, commit d42a5ab |
 | DRC (kit deck), LVS | clean, match | the same run |
 | LU.b, farthest N+ from a substrate tie | 16.71 um (3.29 um inside 20 um) | make rule-margins in the same .ci/run |
 | Wide-metal spacing, Metal1 / Metal2 / Metal3 / Metal5 | 0.300 / 0.375 / 0.600 / 0.600 um (rules 0.22 / 0.24 / 0.24 / 0.6 um) | make rule-margins in the same .ci/run |
