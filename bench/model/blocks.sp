@@ -33,7 +33,7 @@ xc vdd 0 vp vcp vn vcn casc_bias
 
 * CASCODE BIAS START-UP
 * VCP and VCN bias each other, so a sweep can find both cascodes off. These kicks push VCN up and
-* VCP down only while they sit beyond 0.45 V of their own rail, well short of any working point.
+* VCP down only while each sits within 0.45 V of its own rail, well short of any working point.
 bstart_vcn vdd vcn i=1u*max(0.45-v(vcn), 0)/0.45
 bstart_vcp vcp 0 i=1u*max(v(vcp)-v(vdd)+0.45, 0)/0.45
 .nodeset v(vcp)={supply-0.7} v(vcn)=0.9 v(vp)={supply-0.6}

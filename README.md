@@ -85,7 +85,7 @@ Each output pin drives the next stage in the benches: the input of a cascoded sg
 - `make area-estimate` prints the area of each block estimated from its device area, scaled by the drawn core, and `make datasheet-plots RUN=...` draws the datasheet's curves from a whole signoff run.
 - `make model-crossings` runs the model bench at each crossing and writes runs/model-crossings.md.
 - `make crossings` runs the accuracy, startup and stability benches once at each crossing of the specification's ranges (sweeps/crossings.toml) and writes runs/crossings.md.
-- `make startup-mismatch` runs the startup deck (as startup_parts, which allows for the spread between separate parts) and the enable bench with 30 fixed-seed mismatch samples at ss_cold and at ss, -40 C, 3.6 V and writes runs/startup-mismatch.md. The enable bench gives the overshoot and settling after EN and after the disabled range change; the stability bench would add the supply steps at about 40 minutes a corner. Each startup sample at ss_cold takes about 8 minutes on one core, so the whole target takes over an hour on 8 cores.
+- `make startup-mismatch` runs the startup deck (as startup_parts, which allows for the spread between separate parts) and the enable bench with 30 fixed-seed mismatch samples at ss_cold and at ss, -40 C, 3.6 V and writes runs/startup-mismatch.md. The enable bench gives the overshoot and settling after EN and after the disabled range change; the stability bench would add the supply steps at about 40 minutes a corner. With bias_core extracted, the startup deck at ss_cold took about an hour for its 30 samples on 8 cores and the enable bench about 13 minutes (commit 92fac16), so the whole target takes about two and a half hours.
 
 ## Tools
 

@@ -53,7 +53,7 @@ The project adds rows of its own in the same run, all met: overshoot after EN wi
 
 RANGE may also be changed while the IP runs, which no row of the specification covers. The stability bench toggles it on the 500 nA instance and prints the result under names of its own: the outputs pass their new final value by up to 12.96% after RANGE rises and 15.45% after it falls (ss_cold), and settle to 1% within 3.38 us (extracted, the same run). Changing RANGE with EN low avoids that, as the project's row above shows.
 
-Outside CI, the crossings of the specification's ranges (ss at -40 C and 3.6 V, ff at 125 C and 2.2 V, ss transistors with bcs passives, ff transistors with wcs passives) are recorded in runs/crossings.md and runs/model-crossings.md, and the start-up under mismatch at ss_cold in runs/startup-mismatch.md. On the present circuit, make crossings (commit be30e44) met every row that applies at the crossings, with at most 8.96% overshoot, 4.52 us settling and 4.54 us start-up, and the model bench at the crossings (commit 45e0d3f) stayed within 0.97% of the transistors. RANGE changed while running gave up to 20.66% there (ss with bcs passives). The start-up under mismatch was last swept on commit 67521df, before the release senses changed, and has not been run again.
+Outside CI, the crossings of the specification's ranges (ss at -40 C and 3.6 V, ff at 125 C and 2.2 V, ss transistors with bcs passives, ff transistors with wcs passives) are recorded in runs/crossings.md and runs/model-crossings.md, and the start-up under mismatch at ss_cold in runs/startup-mismatch.md. On the present circuit, make crossings (commit be30e44) met every row that applies at the crossings, with at most 8.96% overshoot, 4.52 us settling and 4.54 us start-up, and the model bench at the crossings (commit 45e0d3f) stayed within 0.97% of the transistors. RANGE changed while running gave up to 20.66% there (ss with bcs passives). Under 30 mismatch samples at ss_cold (make startup-mismatch, commit 92fac16) every start-up ran, with no lock, at most 6.07 us to within 5% and at most 3.16% and 8.54% overshoot after EN. The same sweep at ss, -40 C and 3.6 V was stopped unfinished for lack of time.
 
 ## Curves
 
