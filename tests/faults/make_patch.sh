@@ -14,6 +14,16 @@ write_patch() {
   } > "$patch"
 }
 
+# ONE LINE OF A SOURCE REPLACED
+# the good line must stand exactly once as a whole line, and the slip must reach the patch
+plant_line() {
+  local source=$1 good=$2 slip=$3 patch=$4 description=$5
+  [ "$(grep -cxF "$good" "$source")" = 1 ]
+  awk -v good="$good" -v slip="$slip" '$0 == good { print slip; next } { print }' "$source" > "$planted"
+  write_patch "$source" "$planted" "$patch" "$description"
+  grep -qxF "+$slip" "$patch"
+}
+
 planted=$(mktemp)
 trap 'rm -f "$planted"' EXIT
 
@@ -31,24 +41,18 @@ grep -q '^+.*name=R\[5:29\]' tests/faults/range_tap_one_unit_low.patch
 
 # RANGE SELECT FROM THE FIRST INVERTER
 # the RSEL pin's wire starts at the RB node, so the tap switch closes with RANGE low
-good='N 2060 -250 2180 -250 {lab=RSEL}'
-slip='N 2020 -250 2180 -250 {lab=RSEL}'
-grep -qxF "$good" xschem/control.sch
-sed "s/^$good\$/$slip/" xschem/control.sch > "$planted"
-write_patch xschem/control.sch "$planted" tests/faults/range_select_from_first_inverter.patch \
+plant_line xschem/control.sch 'N 2060 -250 2180 -250 {lab=RSEL}' 'N 2020 -250 2180 -250 {lab=RSEL}' \
+  tests/faults/range_select_from_first_inverter.patch \
 "Deliberate test bug: the RSEL output of control is wired to the first inverter
 of the RANGE buffer instead of the second, so the range is inverted and the
 500 nA setting delivers about 5 uA. The model bench, which drives the tap
 switch of its block simulations directly, must then miss the model rows."
-grep -qF "+$slip" tests/faults/range_select_from_first_inverter.patch
 
 # PMOS PAIR DRAIN ON THE WRONG TRACK
-good='set pair_columns {VDD VDD D1P VDD D2P VDD D2P VDD D1P VDD D1P VDD D2P VDD VDD}'
-slip='set pair_columns {VDD VDD D1P VDD D2P VDD D1P VDD D1P VDD D1P VDD D2P VDD VDD}'
-grep -qxF "$good" layout/bias_core.tcl
-sed "s/^$good\$/$slip/" layout/bias_core.tcl > "$planted"
-write_patch layout/bias_core.tcl "$planted" tests/faults/pair_drain_on_wrong_track.patch \
+plant_line layout/bias_core.tcl \
+  'set pair_columns {VDD VDD D1P VDD D2P VDD D2P VDD D1P VDD D1P VDD D2P VDD VDD}' \
+  'set pair_columns {VDD VDD D1P VDD D2P VDD D1P VDD D1P VDD D1P VDD D2P VDD VDD}' \
+  tests/faults/pair_drain_on_wrong_track.patch \
 "Deliberate test bug: one drain column of the PMOS pair is joined to the D1P track
 instead of D2P, so MP1 is drawn with eight fingers and MP2 with four.
 It must make the layout of bias_core fail LVS."
-grep -qF "+$slip" tests/faults/pair_drain_on_wrong_track.patch
