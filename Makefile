@@ -19,21 +19,23 @@ all: netlist
 
 netlist: $(NETLISTS)
 
-# drawn core, written into build/layout (never committed)
+# drawn blocks, written into build/layout (never committed)
+DRAWN := bias_core
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/bias_core.gds
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+layout: $(LAYOUTS)
 
-build/layout/bias_core.gds: layout/bias_core.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/layout
-	PYTHON=$(PYTHON) magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout.log 2>&1 \
-	  || { cat build/layout.log; exit 1; }
-	@test -s $@ || { cat build/layout.log; echo "no layout written"; exit 1; }
+	PYTHON=$(PYTHON) magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 \
+	  || { cat build/layout/$*.log; exit 1; }
+	@test -s $@ || { cat build/layout/$*.log; echo "no layout written"; exit 1; }
 
 rule-margins: layout
-	$(PYTHON) layout/rule_margins.py build/layout/bias_core.gds bias_core
+	for cell in $(DRAWN); do $(PYTHON) layout/rule_margins.py build/layout/$$cell.gds $$cell || exit 1; done
 
 layout-plot: layout
-	$(PYTHON) doc/plot_layout.py build/layout/bias_core.gds bias_core doc/bias_core_layout.png
+	for cell in $(DRAWN); do $(PYTHON) doc/plot_layout.py build/layout/$$cell.gds $$cell doc/$${cell}_layout.png || exit 1; done
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
