@@ -11,16 +11,16 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= accuracy
 
-.PHONY: all netlist layout rule-margins layout-plot sim test unit model-test model-parameters area-estimate datasheet-plots signoff crossings model-crossings startup-mismatch clean
+.PHONY: all netlist layout rule-margins layout-plot sim test unit model-test model-parameters area-estimate datasheet-plots signoff crossings model-crossings startup-mismatch parasitics node-capacitance clean
 
-all: netlist
+all: netlist layout
 	signoff sim $(CONFIG) accuracy --corner tt
 	signoff sim $(CONFIG) supply --corner tt
 
 netlist: $(NETLISTS)
 
 # drawn blocks, written into build/layout (never committed)
-DRAWN := bias_core
+DRAWN := bias_core out_src out_snk casc_bias control kick_ref
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 layout: $(LAYOUTS)
@@ -34,6 +34,23 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 rule-margins: layout
 	for cell in $(DRAWN); do $(PYTHON) layout/rule_margins.py build/layout/$$cell.gds $$cell || exit 1; done
 
+# capacitances of the bias nodes and outputs in each drawn block's extraction
+parasitics: netlist layout
+	signoff extract signoff/bias_core.toml $(DRAWN) > /dev/null
+	$(PYTHON) layout/node_caps.py build/extracted/out_src.spice ISRC0:VDD ISRC1:VDD ISRC2:VDD ISRC3:VDD \
+	  VP:VSS VCP:VSS --junction ISRC0 --junction ISRC1 --junction ISRC2 --junction ISRC3
+	$(PYTHON) layout/node_caps.py build/extracted/out_snk.spice ISNK0:VDD ISNK1:VDD ISNK2:VDD ISNK3:VDD \
+	  VP:VSS VCP:VSS VCN:VDD VNO:VDD
+	for cell in bias_core casc_bias control; do \
+	  echo "$$cell"; $(PYTHON) layout/node_caps.py build/extracted/$$cell.spice VP:VSS VCP:VSS VN:VDD VCN:VDD || exit 1; \
+	done
+
+# small-signal capacitance of VN and VS of the drawn core at each corner
+node-capacitance: netlist layout
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim sweeps/node_capacitance.toml node_capacitance --corner $$corner --out build/node-capacitance-$$corner || exit 1; \
+	done
+
 layout-plot: layout
 	for cell in $(DRAWN); do $(PYTHON) doc/plot_layout.py build/layout/$$cell.gds $$cell doc/$${cell}_layout.png || exit 1; done
 
@@ -43,7 +60,7 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem -N $*.spice $<
 	@grep -q '^.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
-sim: netlist
+sim: netlist layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 unit:

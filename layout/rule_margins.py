@@ -161,8 +161,8 @@ def main():
         dbu = layout.dbu
 
         n_plus, ties = substrate_layers(layout, top)
-        if n_plus.is_empty():
-            raise CheckError("LU.b cannot run: no N+ Activ outside NWell")
+        if n_plus.is_empty() and ties.is_empty():
+            raise CheckError("LU.b cannot run: no Activ outside NWell")
         if ties.is_empty():
             raise CheckError("LU.b cannot run: no substrate tie (P+ Activ outside NWell)")
     except CheckError as error:
@@ -172,9 +172,13 @@ def main():
     print(f"{arguments.gds} ({arguments.top}), distances in um")
     print(f"{'check':<8}{'layer':<11}{'measured':>9}{'limit':>9}{'margin':>9}  where")
 
-    worst, spot = worst_tie_distance(n_plus, ties)
-    worst_um = worst * dbu
-    print(row("LU.b", "N+Activ", worst_um, LU_B_MAX, LU_B_MAX - worst_um, place(spot, dbu)))
+    # A block whose N+ all sits in wells (PMOS only) has nothing for LU.b to hold
+    if n_plus.is_empty():
+        print(row("LU.b", "N+Activ", None, LU_B_MAX, None, "no N+ Activ outside NWell"))
+    else:
+        worst, spot = worst_tie_distance(n_plus, ties)
+        worst_um = worst * dbu
+        print(row("LU.b", "N+Activ", worst_um, LU_B_MAX, LU_B_MAX - worst_um, place(spot, dbu)))
 
     metals = {name: flat_region(layout, top, layer) for name, layer in METALS.items()}
     for check, layer, space, width, run in WIDE_SPACING:

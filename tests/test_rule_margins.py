@@ -106,12 +106,19 @@ def test_nwell_shapes_ignored(tmp_path):
     assert lu_b["measured"] == pytest.approx(13.0, abs=0.01)
 
 
-@pytest.mark.parametrize("shapes", [n_plus(4, 0, 13, 6), tie(0, 0, 1, 1)],
-                         ids=["no tie", "no n-plus"])
+@pytest.mark.parametrize("shapes", [n_plus(4, 0, 13, 6), [(METAL2, (0, 0, 1, 5))]],
+                         ids=["no tie", "no activ"])
 def test_nothing_to_measure_fails(tmp_path, shapes):
     result = run(write_gds(tmp_path / "test.gds", shapes))
     assert result.returncode != 0
     assert "LU.b" not in result.stdout
+
+
+def test_no_n_plus_outside_a_well_is_said(tmp_path):
+    shapes = tie(0, 0, 1, 1) + [(NWELL, (10, 0, 20, 10))] + n_plus(12, 2, 14, 4)
+    lu_b = margins(tmp_path, shapes)["LU.b"]
+    assert lu_b["measured"] is None
+    assert lu_b["note"] == "no N+ Activ outside NWell"
 
 
 # WIDE-METAL SPACING

@@ -57,9 +57,6 @@ N 520 60 480 60 {lab=ENB}
 N 560 60 600 60 {lab=VSS}
 N 600 60 600 120 {lab=VSS}
 N 560 90 560 120 {lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 680 60 0 0 {name=CWNO model=cparasitic C=30f spiceprefix=X}
-N 680 0 680 30 {lab=VNO}
-N 680 90 680 120 {lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 860 -100 0 0 {name=MC[0:3] l=0.5u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 840 -100 800 -100 {lab=VCN}
 C {lab_pin.sym} 800 -100 0 0 {name=l3 lab=VCN}
@@ -74,9 +71,6 @@ N 880 -130 880 -180 {lab=ISNK0,ISNK1,ISNK2,ISNK3 bus=true}
 N 880 -180 1080 -180 {lab=ISNK0,ISNK1,ISNK2,ISNK3 bus=true}
 N 1080 -180 1340 -180 {lab=ISNK0,ISNK1,ISNK2,ISNK3 bus=true}
 C {lab_pin.sym} 1340 -180 0 0 {name=l5 lab=ISNK0,ISNK1,ISNK2,ISNK3}
-C {sg13g2_pr/cap_cpara.sym} 1080 -120 0 0 {name=CW[0:3] model=cparasitic C=20f spiceprefix=X}
-N 1080 -180 1080 -150 {lab=ISNK0,ISNK1,ISNK2,ISNK3 bus=true}
-N 1080 -90 1080 120 {lab=VSS}
 N 0 120 160 120 {lab=VSS}
 N 160 120 200 120 {lab=VSS}
 N 200 120 560 120 {lab=VSS}
@@ -84,4 +78,3 @@ N 560 120 600 120 {lab=VSS}
 N 600 120 680 120 {lab=VSS}
 N 680 120 880 120 {lab=VSS}
 N 880 120 920 120 {lab=VSS}
-N 920 120 1080 120 {lab=VSS}

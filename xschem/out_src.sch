@@ -6,7 +6,6 @@ S {}
 E {}
 T {90 um2 each for 2% sigma} 260 -100 0 0 0.2 0.2 {layer=8}
 T {small drain, little pin to VDD coupling} 260 0 0 0 0.2 0.2 {layer=8}
-T {estimated wire load} 240 150 0 0 0.2 0.2 {layer=8}
 C {iopin.sym} 0 -160 0 1 {name=p0 lab=VDD}
 C {iopin.sym} 0 220 0 1 {name=p1 lab=VSS}
 C {ipin.sym} 100 -80 0 0 {name=p2 lab=VP}
@@ -33,7 +32,3 @@ N 200 50 200 100 {lab=ISRC0,ISRC1,ISRC2,ISRC3 bus=true}
 N 200 100 360 100 {lab=ISRC0,ISRC1,ISRC2,ISRC3 bus=true}
 N 360 100 520 100 {lab=ISRC0,ISRC1,ISRC2,ISRC3 bus=true}
 C {lab_pin.sym} 520 100 0 1 {name=l3 lab=ISRC0,ISRC1,ISRC2,ISRC3}
-C {sg13g2_pr/cap_cpara.sym} 360 160 0 0 {name=CW[0:3] model=cparasitic C=20f spiceprefix=X}
-N 360 100 360 130 {lab=ISRC0,ISRC1,ISRC2,ISRC3 bus=true}
-N 360 190 360 220 {lab=VSS}
-N 0 220 360 220 {lab=VSS}
