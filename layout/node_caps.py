@@ -68,7 +68,7 @@ def main():
     parser.add_argument("pairs", nargs="*", metavar="NET:OTHER", help="print the capacitance between two nets")
     parser.add_argument("--junction", action="append", default=[], metavar="NET",
                         help="print the MOS drain and source junction area and perimeter on a net")
-    arguments = parser.parse_args()
+    arguments = parser.parse_intermixed_args()
     if not arguments.pairs and not arguments.junction:
         parser.error("name at least one pair or junction")
 
