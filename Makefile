@@ -41,7 +41,8 @@ parasitics: netlist layout
 	  VP:VSS VCP:VSS --junction ISRC0 --junction ISRC1 --junction ISRC2 --junction ISRC3
 	$(PYTHON) layout/node_caps.py build/extracted/out_snk.spice ISNK0:VDD ISNK1:VDD ISNK2:VDD ISNK3:VDD \
 	  VP:VSS VCP:VSS VCN:VDD VNO:VDD
-	for cell in bias_core casc_bias control; do \
+	$(PYTHON) layout/node_caps.py build/extracted/bias_core.spice VP:VSS VP:VN VP:VCN VCP:VSS VN:VDD VCN:VDD
+	for cell in casc_bias control; do \
 	  echo "$$cell"; $(PYTHON) layout/node_caps.py build/extracted/$$cell.spice VP:VSS VCP:VSS VN:VDD VCN:VDD || exit 1; \
 	done
 
@@ -81,7 +82,7 @@ model-parameters: netlist layout
 	  cp build/model-$$corner/spec/model/$$corner/giebel_bias_parameters.svh model/$$corner/ || exit 1; \
 	done
 
-# whole-IP area from device areas, scaled by the drawn core of the last bias_core run here
+# whole-IP area: drawn blocks as measured in the last bias_core run here, the rest estimated
 area-estimate: netlist
 	$(PYTHON) doc/area_estimate.py build/xschem build/signoff/bias_core/report.json
 

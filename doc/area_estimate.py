@@ -1,5 +1,10 @@
 #!/usr/bin/env python3
-"""Area of the whole IP estimated from the device areas of its netlisted blocks, scaled by the drawn core."""
+"""Area of the whole IP: each drawn block as measured, each undrawn block from its device area.
+
+An undrawn block's area is its device area (W times L of every MOS, rppd and
+cap_cmim in its netlist) times the ratio of layout to device area of all drawn
+blocks together.
+"""
 import json
 import pathlib
 import sys
@@ -29,22 +34,44 @@ def device_area(netlist_text):
     return total
 
 
+def drawn_areas(figures):
+    """CELL.area_um2 figures of a sign-off report, by cell."""
+    return {name[:-len(".area_um2")]: float(value) for name, value in figures.items() if name.endswith(".area_um2")}
+
+
+def block_areas(devices, drawn):
+    """(area, source) per block, and the layout-to-device scale of the drawn blocks."""
+    unknown = sorted(set(drawn) - set(devices))
+    if unknown:
+        raise ValueError(f"drawn blocks with no netlist: {', '.join(unknown)}")
+    if not drawn:
+        raise ValueError("no drawn block to scale from")
+    drawn_devices = sum(devices[name] for name in drawn)
+    if drawn_devices <= 0:
+        raise ValueError("the drawn blocks have no device area")
+    scale = sum(drawn.values()) / drawn_devices
+    areas = {}
+    for name, area in devices.items():
+        areas[name] = (drawn[name], "drawn") if name in drawn else (area * scale, "estimated")
+    return areas, scale
+
+
 def main():
     if len(sys.argv) != 3:
-        raise SystemExit("usage: area_estimate.py NETLIST_DIR BIAS_CORE_REPORT_JSON")
+        raise SystemExit("usage: area_estimate.py NETLIST_DIR ANALOG_REPORT_JSON")
     folder = pathlib.Path(sys.argv[1])
-    drawn = json.loads(pathlib.Path(sys.argv[2]).read_text())["figures"]["bias_core.area_um2"]
-    areas = {path.stem: device_area(path.read_text()) for path in sorted(folder.glob("*.spice"))}
-    if "bias_core" not in areas or areas["bias_core"] <= 0:
-        raise SystemExit("no device area for bias_core")
-    scale = drawn / areas["bias_core"]
-    print("| Block | Device area (um2) | Estimated area (um2) |")
-    print("|---|---|---|")
-    for name, area in areas.items():
-        estimate = drawn if name == "bias_core" else area * scale
-        print(f"| {name} | {area:.0f} | {estimate:.0f}{' (drawn)' if name == 'bias_core' else ''} |")
-    print(f"| whole IP | {sum(areas.values()):.0f} | {drawn + (sum(areas.values()) - areas['bias_core']) * scale:.0f} |")
-    print(f"\nScale from the drawn core: {scale:.2f} um2 of layout per um2 of device.")
+    drawn = drawn_areas(json.loads(pathlib.Path(sys.argv[2]).read_text())["figures"])
+    devices = {path.stem: device_area(path.read_text()) for path in sorted(folder.glob("*.spice"))}
+    try:
+        areas, scale = block_areas(devices, drawn)
+    except ValueError as error:
+        raise SystemExit(str(error))
+    print("| Block | Device area (um2) | Area (um2) | Source |")
+    print("|---|---|---|---|")
+    for name, (area, source) in areas.items():
+        print(f"| {name} | {devices[name]:.0f} | {area:.0f} | {source} |")
+    print(f"| whole IP | {sum(devices.values()):.0f} | {sum(a for a, _ in areas.values()):.0f} | |")
+    print(f"\nScale from the drawn blocks: {scale:.2f} um2 of layout per um2 of device.")
 
 
 if __name__ == "__main__":

@@ -15,7 +15,7 @@ make_device bias_core_mpc sg13_hv_pmos [dict merge $mos_common {w 15 l 0.5 nf 3 
 make_device bias_core_res rppd {w 1 l 14.5 nx 31 guard 0 bar 0 vias 0 doports 0}
 make_device bias_core_cp cap_cmim {w 28 l 28 doports 0}
 make_device bias_core_cn cap_cmim {w 34 l 34 doports 0}
-make_device bias_core_cc cap_cmim {w 2.8 l 2.8 doports 0}
+make_device bias_core_cc cap_cmim {w 2.0 l 2.0 doports 0}
 
 load bias_core
 box values 0 0 0 0
@@ -290,11 +290,14 @@ rect m2 [expr {$msw_x - 1.7}] [lindex $rsel 0] $edge_x [lindex $rsel 1]
 # A B B A A B, which puts the two centroids 0.9 um apart, and the end
 # fingers are dummies tied to VDD. The cascodes MPC1 and MPC2 stand at
 # either end and are wired as mirror images, sources facing the pair.
+# MPC1, whose drain is VN, stands at the right-hand end by the VN spine, so
+# VN's track is short and runs neither over the pair's gates (VP) nor under
+# CP; the long track over the pair is VP's own.
 
 place bias_core_mp_pair MP $mp_x $mp_y
 set mpc_offset [expr {9.81 + 0.6 + 1.47}]
-place bias_core_mpc MPC1 [expr {$mp_x - $mpc_offset}] $mp_y
-place bias_core_mpc MPC2 [expr {$mp_x + $mpc_offset}] $mp_y
+place bias_core_mpc MPC1 [expr {$mp_x + $mpc_offset}] $mp_y
+place bias_core_mpc MPC2 [expr {$mp_x - $mpc_offset}] $mp_y
 
 set pmos_ring_x 14.85
 set pmos_ring_y 9.6
@@ -311,12 +314,12 @@ rect nwell [expr {$mp_x + $pmos_ring_x}] [expr {$mp_y - $pmos_ring_y - 0.62}] \
 foreach {net span} {VP {-7.2 -4.8} D2P {-4.2 -1.8} VDD {-1.2 1.2} D1P {1.8 4.2} VN {4.8 7.2}} {
     set ptrack($net) [list [expr {$mp_y + [lindex $span 0]}] [expr {$mp_y + [lindex $span 1]}]]
 }
-set mpc1_left [expr {$mp_x - $mpc_offset - 1.32}]
-set mpc2_left [expr {$mp_x + $mpc_offset - 1.32}]
+set mpc1_left [expr {$mp_x + $mpc_offset - 1.32}]
+set mpc2_left [expr {$mp_x - $mpc_offset - 1.32}]
 set track_x(VP) [list [expr {$mpc2_left - 0.3}] [lindex $spine_vp 1]]
-set track_x(D2P) [list [expr {$mp_x - 4.44}] [expr {$mpc2_left + 2.94}]]
+set track_x(D2P) [list [expr {$mpc2_left - 0.3}] [expr {$mp_x + 7.2}]]
 set track_x(VDD) [list [expr {$mp_x - $pmos_ring_x}] [expr {$mp_x + $pmos_ring_x}]]
-set track_x(D1P) [list [expr {$mpc1_left - 0.3}] [expr {$mp_x + 4.44}]]
+set track_x(D1P) [list [expr {$mp_x - 7.2}] [expr {$mpc1_left + 2.94}]]
 set track_x(VN) [list [expr {$mpc1_left - 0.3}] $vn_end]
 foreach net {VP D2P VDD D1P VN} {
     rect m2 [lindex $track_x($net) 0] [lindex $ptrack($net) 0] [lindex $track_x($net) 1] [lindex $ptrack($net) 1]
@@ -326,7 +329,7 @@ set pair_columns {VDD VDD D1P VDD D2P VDD D2P VDD D1P VDD D1P VDD D2P VDD VDD}
 for {set k 0} {$k <= 14} {incr k} {
     column_via [expr {$mp_x - 9.66 + 1.38 * $k}] $ptrack([lindex $pair_columns $k])
 }
-foreach {left even odd} [list $mpc1_left VN D1P $mpc2_left D2P VP] {
+foreach {left even odd} [list $mpc1_left D1P VN $mpc2_left VP D2P] {
     foreach k {0 1 2 3} {
         column_via [expr {$left + 0.88 * $k}] $ptrack([expr {$k % 2 ? $odd : $even}])
     }
@@ -354,7 +357,7 @@ set vcp_line [list [expr {$mp_y + 7.575}] [expr {$mp_y + 8.35}]]
 foreach left [list $mpc1_left $mpc2_left] {
     bar_via [expr {$left + 0.12}] [expr {$left + 2.52}] [expr {$mp_y + 7.72}]
 }
-rect m2 [expr {$mpc1_left - 0.1}] [lindex $vcp_line 0] $edge_x [lindex $vcp_line 1]
+rect m2 [expr {$mpc2_left - 0.1}] [lindex $vcp_line 0] $edge_x [lindex $vcp_line 1]
 
 # VN AND VP SPINES
 spine $spine_vn [lindex [lindex $vn_buses 0] 0] [lindex $ptrack(VN) 1]
@@ -393,7 +396,7 @@ rect via5 [expr {$spine_vp_x - 0.31}] 57.69 [expr {$spine_vp_x + 0.31}] 58.31
 via_stack {via3 via4} [expr {$spine_vp_x - 0.2}] 55.6 [expr {$spine_vp_x + 0.2}] 56.0
 
 # CC bottom plate (VN) drops to the VN spine through a tab below the cap
-rect m5 [lindex $spine_vn 0] 55.0 [lindex $spine_vn 1] 56.05
+rect m5 [lindex $spine_vn 0] 55.0 [lindex $spine_vn 1] 56.45
 via_stack {via3 via4} [expr {$spine_vn_x - 0.2}] 55.2 [expr {$spine_vn_x + 0.2}] 55.6
 
 # Bottom plates to the tie rings, on Metal5 tabs that keep Via4 0.81 um

@@ -10,7 +10,9 @@ T {EN settling against
 step overshoot, VDD
 on the bottom plate} 320 -470 0 0 0.2 0.2 {layer=8}
 T {cascodes at IC < 1 for 5 uA} -220 -310 0 0 0.2 0.2 {layer=8}
-T {12 fF,
+T {6.3 fF: with the drawn core's
+4 fF of VP-VN wiring, under
+the 12 fF this loop was sized with;
 VN on the bottom plate} 380 -225 0 0 0.2 0.2 {layer=8}
 T {diode side, may leave
 saturation when hot} -220 -115 0 0 0.2 0.2 {layer=8}
@@ -69,7 +71,7 @@ N 300 -240 500 -240 {lab=VP}
 N 500 -270 500 -240 {lab=VP}
 N 500 -240 500 -130 {lab=VP}
 N 500 -240 660 -240 {lab=VP}
-C {sg13g2_pr/cap_cmim.sym} 300 -210 0 0 {name=CC model=cap_cmim w=2.8u l=2.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -210 0 0 {name=CC model=cap_cmim w=2.0u l=2.0u m=1 spiceprefix=X}
 N 100 -270 100 -180 {lab=VN}
 N 100 -180 100 -130 {lab=VN}
 N -60 -180 100 -180 {lab=VN}
