@@ -30,7 +30,7 @@ The plan was reviewed before design by reviewers who had no part in it and who w
    * - 4
      - Cc of 30 to 50 fF, with a rail-to-cross-rail rule met by growing CP and CN, pushes 1% settling after a step to 7 to 8 us.
      - serious
-     - Cross-rail capacitance is cut instead: VDD on the bottom plate of CP, VSS on CN, VN on Cc, small drains on VP (MNC2) and on the pins and VNO (output and reference cascodes), VP and VN wire loads to their own rails. Cc is 2.8u by 2.8u (12 fF). At the start-up rework's sizes the loop had real poles with or without Cc (broken-loop run at MP1's gate); Cc stays as the specification asks. CP, CN, CVCN and CVCP were later cut for EN settling, so the gate nodes are now below the plan's 150:1 rail-to-cross-rail budget; the ratio was not measured again, and the supply-step rows are met with the smaller caps.
+     - Cross-rail capacitance is cut instead: VDD on the bottom plate of CP, VSS on CN, VN on Cc, small drains on VP (MNC2) and on the pins and VNO (output and reference cascodes), VP and VN wire loads to their own rails. Cc was 2.8u by 2.8u (12 fF), and is 2.0u by 2.0u (6.3 fF) since the drawn core added 4 fF of VP-VN wiring (L1 below). At the start-up rework's sizes the loop had real poles with or without Cc (broken-loop run at MP1's gate); Cc stays as the specification asks. CP, CN, CVCN and CVCP were later cut for EN settling, so the gate nodes are now below the plan's 150:1 rail-to-cross-rail budget; the ratio was not measured again, and the supply-step rows are met with the smaller caps.
      - stability bench, steps from 3.3 V, every corner, both ranges: overshoot at most 9.0% on the 500 nA range and 7.8% on the 5 uA range at ss_cold (EN included) on the extracted core, in the CI run of commit 7d8d925.
    * - 5
      - The pair leaves weak inversion on the 5 uA range, so one resistor ratio cannot centre both ranges.
@@ -113,3 +113,71 @@ The plan was reviewed before design by reviewers who had no part in it and who w
      - Second start-up (S1).
      - project rows enable_overshoot_lo_mismatch and enable_overshoot_hi_mismatch.
 
+Review of the whole-IP layout and the RANGE mode
+------------------------------------------------
+
+The plan was then extended to draw every block, assemble one macro, and add RANGE changes while running through a slew-limited switch driver. A review of that change found three serious and two minor faults, marked L. The last column gives what the drawn blocks showed; the start-up and the assembled macro are not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - L1
+     - +200 mV step from 3.3 V at ss_cold, 500 nA range, sources drawn. A common-centroid row that splits each 20u/0.5u source cascode into end fingers turns its shared middle drain into two end drains (AD 3.8 to 6.8 um\ :sup:`2`, 6.5 to 9.3 fF to the well). One output's spike grows from 3.5% to 5.1%, which on the measured 8.96% gives about 10.5%. The margin is 1.04 points, about 1.9 fF.
+     - serious
+     - Only the main devices go in the centroid; each cascode stays unsplit with its drain in the middle. ISRC routes run over substrate. Budgets in fF: at most 1 fF more from each ISRC to VDD, at most 3 fF of route cross-rail capacitance on VP, VCP, VN and VCN.
+     - Stability bench at ss_cold with the outputs extracted. Each ISRC keeps the schematic's drain junction (3.8 um\ :sup:`2`, 20.76 um) and has 0.27 to 0.29 fF of wiring to VDD. The route budget is missed (about 25 fF in all, 9 fF of it the extraction's MIM perimeter; runs/parasitics.md), and the step grew to 10.08% with all six blocks drawn. MPC1 moved beside the VN spine and Cc cut to 2.0u brought it to 8.47% (doc/failures.md).
+   * - L2
+     - RANGE changed while running, every corner. The switch's conductance moves from 10% to 90% over 0.65 to 0.80 V of gate at ss_cold and 0.36 to 0.62 V at ff_hot, so a rail-to-rail slew of 1 us crosses it in about 70 ns, a tenth of the loop's time constant. The loop still sees a step (13 to 16% past the new current). A linear slew slow enough to help takes 5.6 to 12 us to reach the window.
+     - serious
+     - The slew-limited driver is dropped. RANGE changed while running stays an unspecified use whose figures the datasheet gives, with EN low recommended for a change. A smooth change needs a replica-referenced ramp and is left for a later release.
+     - Datasheet figures from the stability bench's running toggles: 12.89% after RANGE rises and 15.52% after it falls at ss_cold with the six blocks drawn (signoff sim stability on commit 319fd7f).
+   * - L3
+     - Each drawn block's own analog row on a deck with ideal sources in place of its neighbours. The specification allows no ideal source in or between the IP's blocks, and such a deck cannot see L1 (3.5% with ideal VP and VCP against 8.96% in the IP).
+     - serious
+     - No block deck with ideal neighbours. One analog configuration lists every drawn block with its layout for DRC, LVS and extraction, and its row is judged once every block in its deck is drawn, pending until then with that reason.
+     - signoff/bias_core.toml lists the six drawn blocks and runs DRC, LVS and extraction on each. Its line row stays pending until the start-up is drawn.
+   * - L4
+     - Routes on VP and VN. The drawn core is already near 60 to 100x on VP, not 150x, so a route rule stated as 150x cannot be met or checked.
+     - minor
+     - fF budgets from the measured margin: about 0.5 point a fF from an ISRC to VDD, about 0.1 point a fF of VP or VN cross-rail, all within 1.04 points at ss_cold.
+     - Measured with ideal capacitors added to the extraction: about 0.19 points a fF on VP, under 0.02 a fF on VCP and VN (doc/failures.md), so the budgets in fF were set with half the figure for VP.
+   * - L5
+     - CPU time. The plan's one-minute longest run predates the extracted core: a startup run at ss_cold now takes about 16 CPU-minutes and 30 enable samples about 13 minutes on 8 cores, before the macro's extraction is added.
+     - minor
+     - The row uses measured times, one run on the assembled extraction is timed before it replaces the core's, and long sweeps stay make targets.
+     - The startup bench at ss_cold with six blocks extracted is timed in runs/parasitics.md, and the CI time of the clean-clone run is in the README.
+
+Checked and not a fault: kick_ref's RANGE switch crosses at the same gate voltages as the core's to within 1 mV, so the two stay in step on a shared RSEL.
+
+Node capacitances of the drawn core
+-----------------------------------
+
+The stability condition of the Bias Current Generator report (section 3) asks for C_VN of at least 1.4 times C_S, and the plan keeps at least 5 times. make node-capacitance measures both on the drawn core at its operating point on the 500 nA range, with the other drawn blocks extracted too:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - C_VN
+     - C_S
+     - C_VN / C_S
+   * - tt
+     - 2.609 pF
+     - 0.443 pF
+     - 5.89
+   * - ss_cold
+     - 2.745 pF
+     - 0.446 pF
+     - 6.16
+   * - ff_hot
+     - 2.524 pF
+     - 0.441 pF
+     - 5.72
+
+The ratio stays above the plan's 5 and about four times the report's bound at every corner (make node-capacitance on commit 319fd7f). The bench copies the settled IP's gate voltages onto the ports of a second, extracted core and reads C_VN at its VN port and C_S at VS, with every other port held at AC ground.

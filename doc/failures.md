@@ -111,3 +111,11 @@ Fix: the resistor copy has its PMOS side on a grounded supply pin, the pair copy
 VCP and VCN of casc_bias bias each other, so a DC sweep of the split loop can also settle with both cascodes off. With the halves held off as above, the sweep at ss, 27 C, 2.2 V on the 500 nA range and at 3.6 V on the 5 uA range did, and the bench stopped on its own check (no conducting loop in the first row). Guesses for VP, VCP and VCN alone did not hold at every temperature.
 100 MOhm from VDD to VCN and from VCP to VSS removed that state, but their tens of nA moved the model by 0.3% on the 500 nA range at tt.
 Fix: behavioural kicks in the bench that push VCN up and VCP down only while each sits within 0.45 V of its own rail, beyond any working point, together with the guesses. At tt the model then gave the same currents as with the guesses alone.
+
+## Supply step with the outputs, the cascode bias, control and kick_ref drawn
+With each block drawn and extracted in turn, the overshoot after the 200 mV supply steps on the 500 nA range at ss_cold grew from 8.96% (core only) to 9.87% with out_src, 10.01% with out_snk, 10.04% with casc_bias and 10.08% with control, past the specification's 10% (signoff sim stability --corner ss_cold --at vdd=2.2 on commit a8fbf42, one configuration per step that adds one block's layout). Most of the rise was not in the drawn outputs: the schematics of out_src and out_snk had carried a 20 fF wire load from every pin to VSS, which the drawn blocks lose, and that load had taken about 1.3 points of displacement current off the measured sources. A one-instance copy of the stability deck (EN at 3.3 V, then the step up; kept outside the project) gave 10.28% with the core drawn and the outputs on their schematics without the loads, and 10.08% with all six blocks drawn.
+In the same deck, ideal capacitors added to the extraction moved the worst output by -1.32 points for -7 fF from VP to VSS, -1.12 points for -6 fF from VP to VN, -0.44 points for +200 fF from VP to VDD, and by less than 0.07 points for 4 to 6 fF on VCP or VN, or +200 fF from VCP to VDD. VP's cross-rail capacitance is therefore worth about 0.19 points a fF, twice the design review's estimate (L4), and the drawn core held most of it: VP 7.07 fF to VSS and 5.32 fF to VN besides Cc.
+- Attempt 1, a Metal4 plane on VDD under CP and the VP tab: VP to VSS went from 7.07 to 6.95 fF (signoff extract), not worth a simulation. Runs on copies of the core showed the cause. Magic's extraction rules for this kit give a cap_cmim top plate 40 aF per um of perimeter to the substrate (the kit's model already holds the same coefficient between the plates), which for CP is about 4 fF on VP whatever lies under it, and they couple the top plate to wires under the bottom plate: with CP removed from a copy, VP to VSS fell by 3.7 fF, and with CP moved up off the NMOS array, VP to VN fell by 1.7 fF.
+- Attempt 2, MPC1 and MPC2 exchanged so that MPC1, whose drain is VN, stands beside the VN spine: VN's track in the PMOS row no longer runs over the pair's gates and under CP. VP to VN fell from 5.32 to 4.20 fF and VN to VDD from 6.07 to 3.36 fF, and the one-instance deck gave 9.70%.
+- Attempt 3, CP lifted wholly onto the PMOS well, carried on above the row: VP to VN 2.44 fF, but VP to VSS 7.87 fF and 9.66%, so 0.04 points for about 360 um2 of height. Not kept.
+- Fix: attempt 2 with Cc cut from 2.8u (12.2 fF) to 2.0u (6.3 fF), so that Cc and the drawn core's 4.05 fF of VP-VN wiring together stay under the 12 fF with which the loop was sized on the schematic. The one-instance deck gave 8.47%, and signoff sim stability with all six blocks extracted (commit 319fd7f) gave 8.47% at ss_cold, 8.47% at ss, -40 C, 3.6 V, 6.18% at tt and 4.17% at ff_hot, with EN settling at 4.32 us at ss_cold (4.21 us on the core alone, where the outputs still had their wire loads).
