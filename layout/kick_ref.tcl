@@ -212,8 +212,12 @@ foreach sy {-1 1} {
         [expr {$mn_x + $ring_x}] [expr {max($inner, $outer)}]
 }
 
-# Drain and source tracks on Metal2, one set per row
-set row_tracks(0) {VS {-4.55 -0.25} D2N {0.25 4.55}}
+# Drain and source tracks on Metal2, one set per row. In the outer rows the
+# VS and D2N tracks are 1.7 um wide next to the middle of the row, over as
+# little of each other's source and drain columns as their vias need: at
+# 4.3 um they coupled D2N to VS by 42 fF and D2N to VN by 22 fF, which moved
+# the copy's release transient and the 5 uA range's EN overshoot
+set row_tracks(0) {VS {-1.95 -0.25} D2N {0.25 1.95}}
 set row_tracks(1) {VS {-4.55 -2.65} VSS {-2.15 -0.25} D1N {0.25 2.15} D2N {2.65 4.55}}
 set row_tracks(2) $row_tracks(0)
 set track_end [dict create VS [expr {[lindex $spine_vs 1] + 0.3}] \

@@ -119,3 +119,9 @@ In the same deck, ideal capacitors added to the extraction moved the worst outpu
 - Attempt 2, MPC1 and MPC2 exchanged so that MPC1, whose drain is VN, stands beside the VN spine: VN's track in the PMOS row no longer runs over the pair's gates and under CP. VP to VN fell from 5.32 to 4.20 fF and VN to VDD from 6.07 to 3.36 fF, and the one-instance deck gave 9.70%.
 - Attempt 3, CP lifted wholly onto the PMOS well, carried on above the row: VP to VN 2.44 fF, but VP to VSS 7.87 fF and 9.66%, so 0.04 points for about 360 um2 of height. Not kept.
 - Fix: attempt 2 with Cc cut from 2.8u (12.2 fF) to 2.0u (6.3 fF), so that Cc and the drawn core's 4.05 fF of VP-VN wiring together stay under the 12 fF with which the loop was sized on the schematic. The one-instance deck gave 8.47%, and signoff sim stability with all six blocks extracted (commit 319fd7f) gave 8.47% at ss_cold, 8.47% at ss, -40 C, 3.6 V, 6.18% at tt and 4.17% at ff_hot, with EN settling at 4.32 us at ss_cold (4.21 us on the core alone, where the outputs still had their wire loads).
+
+## EN overshoot on the 5 uA range with kick_ref drawn
+At ff, 125 C, 2.2 V, the crossing with bcs passives, the overshoot after EN on the 5 uA range rose from 7.03% to 8.49% once the blocks were drawn (signoff sim sweeps/crossings.toml stability on commit 319fd7f, against runs/crossings.md on the core alone). The enable bench at that crossing with one block drawn at a time put the whole rise on kick_ref (8.25% with the core and kick_ref drawn), and ideal capacitors cancelling the couplings inside kick_ref's pair array brought it back to 7.49%: drawn, D2N had 42 fF to VS and 22 fF to VN, and VN 21 fF to VS, which change how the copy comes out of its seeds.
+- Attempt 1: the VS and D2N tracks of the array's outer rows narrowed from 4.3 to 1.7 um, over less of each other's columns. The couplings fell to 37.3, 17.5 and 17.9 fF, and the enable bench with all six blocks drawn gave 8.20% (8.45% before). Kept.
+- Attempt 2: the floor's delay capacitor in the start-up at 7u and 8u instead of 6u gave 8.21% and 8.23%, so the floor does not start inside the copy's release transient. Not kept.
+The rest of the coupling lies between the source and drain columns of the devices, and the figure stays 1.8 points inside the specification's 10% (runs/parasitics.md).
