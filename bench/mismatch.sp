@@ -15,7 +15,7 @@ xhigh supply en range_high ip_loaded
 .control
 save i(v.xlow.xsrc0.vmeter) i(v.xlow.xsrc1.vmeter) i(v.xlow.xsnk0.vmeter) i(v.xlow.xsnk1.vmeter)
 save i(v.xhigh.xsrc0.vmeter) i(v.xhigh.xsrc1.vmeter) i(v.xhigh.xsnk0.vmeter) i(v.xhigh.xsnk1.vmeter)
-tran 50n 30u uic
+tran 50n 16u uic
 foreach output src0 src1 snk0 snk1
   let dut_low_{$output} = i(v.xlow.x{$output}.vmeter)
   let dut_high_{$output} = i(v.xhigh.x{$output}.vmeter)
