@@ -56,52 +56,7 @@ set msw_y [expr {$res_y + 14.72}]
 # gives every unit the same neighbours, and the substrate tie ring keeps
 # every N+ region within 17 um of a tie.
 
-set unit_names {{MN2F MN2G MN2H} {MN2D MN1 MN2E} {MN2A MN2B MN2C}}
-for {set row 0} {$row < 3} {incr row} {
-    for {set col 0} {$col < 3} {incr col} {
-        set x [expr {$mn_x + ($col - 1) * $mn_pitch_x}]
-        set y [expr {$mn_y + ($row - 1) * $mn_pitch_y}]
-        place bias_core_mn_unit [lindex $unit_names $row $col] $x $y
-    }
-}
-
-set side_x [expr {$mn_pitch_x + 4.55 + 0.3 + 1.03}]
-set end_y [expr {$mn_pitch_y + 5.0 + 1.14 + 1.0}]
-foreach sx {-1 1} {
-    for {set row -1} {$row <= 1} {incr row} {
-        place bias_core_mn_dummy_side MND_S${sx}_$row \
-            [expr {$mn_x + $sx * $side_x}] [expr {$mn_y + $row * $mn_pitch_y}]
-    }
-}
-foreach sy {-1 1} {
-    for {set col -1} {$col <= 1} {incr col} {
-        place bias_core_mn_dummy_end MND_E${sy}_$col \
-            [expr {$mn_x + $col * $mn_pitch_x}] [expr {$mn_y + $sy * $end_y}]
-    }
-    foreach sx {-1 1} {
-        place bias_core_mn_dummy_corner MND_C${sx}_$sy \
-            [expr {$mn_x + $sx * $side_x}] [expr {$mn_y + $sy * $end_y}]
-    }
-}
-
-set ring_x [expr {$side_x + 1.03 + 0.4}]
-set ring_y [expr {$end_y + 1.37 + 0.35}]
-ring ptap [expr {$mn_x - $ring_x - 0.6}] [expr {$mn_y - $ring_y - 0.6}] \
-    [expr {$mn_x + $ring_x + 0.6}] [expr {$mn_y + $ring_y + 0.6}] 0.6
-
-# Dummies are shorted under one Metal1 plate per side, tied to the ring
-foreach sx {-1 1} {
-    set inner [expr {$mn_x + $sx * ($side_x - 1.03)}]
-    set outer [expr {$mn_x + $sx * $ring_x}]
-    rect m1 [expr {min($inner, $outer)}] [expr {$mn_y - $ring_y}] \
-        [expr {max($inner, $outer)}] [expr {$mn_y + $ring_y}]
-}
-foreach sy {-1 1} {
-    set inner [expr {$mn_y + $sy * ($end_y - 1.325)}]
-    set outer [expr {$mn_y + $sy * $ring_y}]
-    rect m1 [expr {$mn_x - $ring_x}] [expr {min($inner, $outer)}] \
-        [expr {$mn_x + $ring_x}] [expr {max($inner, $outer)}]
-}
+pair_array_place bias_core 4.55
 
 # Drain and source tracks on Metal2, one set per row
 set row_tracks(0) {VS {-4.55 -0.25} D2N {0.25 4.55}}
@@ -112,74 +67,9 @@ set track_end [dict create VS [expr {[lindex $spine_vs 1] + 0.3}] \
     D1N [expr {$cascode_x + 0.3}] VSS [expr {$mn_x + 13.95}]]
 set array_left [expr {$mn_x - 13.95}]
 
-for {set row 0} {$row < 3} {incr row} {
-    set y [expr {$mn_y + ($row - 1) * $mn_pitch_y}]
-    foreach {net span} $row_tracks($row) {
-        set y1 [expr {$y + [lindex $span 0]}]
-        set y2 [expr {$y + [lindex $span 1]}]
-        set x1 $array_left
-        set x2 [dict get $track_end $net]
-        if {$net eq "VSS"} {set x1 [expr {$mn_x - $side_x - 0.7}]}
-        if {$net eq "D2N" && $row == 2} {set x2 [expr {$cascode_x + 0.3}]}
-        rect m2 $x1 $y1 $x2 $y2
-        set track($row,$net) [list $y1 $y2]
-    }
-    for {set col 0} {$col < 3} {incr col} {
-        set x0 [expr {$mn_x + ($col - 1) * $mn_pitch_x}]
-        if {$row == 1 && $col == 1} {
-            set drain D1N
-            set source VSS
-        } else {
-            set drain D2N
-            set source VS
-        }
-        for {set k 0} {$k <= 10} {incr k} {
-            set net [expr {$k % 2 ? $source : $drain}]
-            column_via [expr {$x0 - 4.4 + 0.88 * $k}] $track($row,$net)
-        }
-    }
-}
-column_via [expr {$mn_x - $side_x}] $track(1,VSS)
-
-# Gate buses: Metal2 over the gate bars between rows and at both ends
-set vn_end [expr {[lindex $spine_vn 1] + 0.3}]
-set gate_bars {}
-for {set row 0} {$row < 3} {incr row} {
-    set y [expr {$mn_y + ($row - 1) * $mn_pitch_y}]
-    lappend gate_bars [expr {$y - 5.22}] [expr {$y + 5.22}]
-}
-foreach bar $gate_bars {
-    for {set col -1} {$col <= 1} {incr col} {
-        set x0 [expr {$mn_x + $col * $mn_pitch_x}]
-        bar_via [expr {$x0 - 4.3}] [expr {$x0 + 4.3}] $bar
-    }
-}
-set vn_buses {}
-set bar_bottom [lindex $gate_bars 0]
-set bar_top [lindex $gate_bars end]
-lappend vn_buses [list [expr {$bar_bottom - 0.5}] [expr {$bar_bottom + 0.145}] $vn_end]
-foreach {lower upper} [lrange $gate_bars 1 end-1] {
-    set x2 [expr {$lower > $mn_y ? $cascode_x + 1.1 : $vn_end}]
-    lappend vn_buses [list [expr {$lower - 0.145}] [expr {$upper + 0.145}] $x2]
-}
-lappend vn_buses [list [expr {$bar_top - 0.145}] [expr {$bar_top + 0.5}] $vn_end]
-foreach bus $vn_buses {
-    lassign $bus y1 y2 x2
-    rect m2 [expr {$mn_x - 13.8}] $y1 $x2 $y2
-}
-set vn_cascode_bus [lrange [lindex $vn_buses 2] 0 1]
+pair_array_wiring 10 [expr {$cascode_x + 0.3}] [expr {$cascode_x + 1.1}] [expr {$mn_x - 13.8}]
 
 # SPINES
-proc spine {span y1 y2} {
-    rect m3 [lindex $span 0] $y1 [lindex $span 1] $y2
-}
-
-proc spine_via {span track} {
-    lassign $track y1 y2
-    via via2 [expr {[lindex $span 0] + 0.1}] [expr {$y1 + 0.1}] \
-        [expr {[lindex $span 1] - 0.1}] [expr {$y2 - 0.1}]
-}
-
 spine $spine_vs [expr {$res_y - 7.9}] [lindex $track(2,VS) 1]
 foreach row {0 1 2} {spine_via $spine_vs $track($row,VS)}
 spine $spine_d2n [lindex $track(0,D2N) 0] [lindex $track(2,D2N) 1]
