@@ -25,7 +25,7 @@ Giebel-Bias is a self-biased master bias current generator for the analog periph
 
 ## Characteristics
 
-The figures below come from one whole `signoff run signoff/giebel_bias.toml` in .ci/run on a clean clone of commit d42a5ab. bias_core is drawn and every bench simulates its extraction with the other six blocks from their schematics, so every transistor figure is marked extracted. Corners: tt is typical, 3.3 V, 27 C; ss_cold is slow, 2.2 V, -40 C with wcs resistors and capacitors; ff_hot is fast, 3.6 V, 125 C with bcs resistors and capacitors. A figure marked model comes from the real-number model below.
+The figures below come from one whole `signoff run signoff/giebel_bias.toml` in .ci/run on a clean clone of commit f4989dd. Six of the seven blocks are drawn (bias_core, out_src, out_snk, casc_bias, control and kick_ref) and every bench simulates their extraction, with the start-up from its schematic, so every transistor figure is marked extracted. Corners: tt is typical, 3.3 V, 27 C; ss_cold is slow, 2.2 V, -40 C with wcs resistors and capacitors; ff_hot is fast, 3.6 V, 125 C with bcs resistors and capacitors. A figure marked model comes from the real-number model below.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -33,27 +33,27 @@ The figures below come from one whole `signoff run signoff/giebel_bias.toml` in 
 | Output current, 5 uA range | tt, every output | 4.986 uA | | 4.999 uA | 4.75 to 5.25 uA | extracted |
 | Output current, 500 nA range | every corner, every output | 359.3 nA | | 725.0 nA | 250 to 1000 nA | extracted |
 | Output current, 5 uA range | every corner, every output | 3.602 uA | | 7.541 uA | 2.5 to 10 uA | extracted |
-| Line sensitivity, 500 nA range | 2.2 to 3.6 V, worst output, every corner | | | 1.45 %/V (ff_hot) | below 2 %/V | extracted |
+| Line sensitivity, 500 nA range | 2.2 to 3.6 V, worst output, every corner | | | 1.44 %/V (ff_hot) | below 2 %/V | extracted |
 | Line sensitivity, 5 uA range | 2.2 to 3.6 V, worst output, every corner | | | 0.46 %/V (ss_cold) | below 2 %/V | extracted |
-| Start-up to within 5%, 500 nA range | after a 1 us ramp, a 1 ms ramp and EN, every corner | | | 5.35 us (ss_cold) | 10 us | extracted |
-| Start-up to within 5%, 5 uA range | as above | | | 0.86 us (ss_cold) | 10 us | extracted |
-| Overshoot, 500 nA range | after EN and 200 mV supply steps with 100 ns edges, every corner | | | 8.96% (ss_cold) | below 10% | extracted |
-| Overshoot, 5 uA range | as above | | | 7.81% (ss_cold) | below 10% | extracted |
-| Settling to 1%, 500 nA range | as above | | | 4.21 us (ss_cold) | 5 us | extracted |
-| Settling to 1%, 5 uA range | as above | | | 1.17 us (ss_cold) | 5 us | extracted |
-| Output mismatch sigma, 500 nA range | two outputs against their mean, 30 samples at tt, sources and sinks | | 1.97%, 1.86% | | below 3% | extracted |
-| Output mismatch sigma, 5 uA range | as above | | 1.31%, 1.69% | | below 3% | extracted |
+| Start-up to within 5%, 500 nA range | after a 1 us ramp, a 1 ms ramp and EN, every corner | | | 5.32 us (ss_cold) | 10 us | extracted |
+| Start-up to within 5%, 5 uA range | as above | | | 0.87 us (ss_cold) | 10 us | extracted |
+| Overshoot, 500 nA range | after EN and 200 mV supply steps with 100 ns edges, every corner | | | 8.47% (ss_cold) | below 10% | extracted |
+| Overshoot, 5 uA range | as above | | | 7.76% (ss_cold) | below 10% | extracted |
+| Settling to 1%, 500 nA range | as above | | | 4.32 us (ss_cold) | 5 us | extracted |
+| Settling to 1%, 5 uA range | as above | | | 1.32 us (ss_cold) | 5 us | extracted |
+| Output mismatch sigma, 500 nA range | two outputs against their mean, 30 samples at tt, sources and sinks | | 1.52%, 1.86% | | below 3% | extracted |
+| Output mismatch sigma, 5 uA range | as above | | 1.41%, 1.13% | | below 3% | extracted |
 | Supply current less the outputs, 500 nA range | tt | | 2.02 uA | | below 3 uA | extracted |
 | Supply current less the outputs, 5 uA range | tt | | 20.01 uA | | below 30 uA | extracted |
-| Power-down current | EN low, every corner | 0.21 nA | | 14.7 nA (ff_hot) | below 200 nA | extracted |
+| Power-down current | EN low, every corner | 0.20 nA | | 14.1 nA (ff_hot) | below 200 nA | extracted |
 | Model against the transistors, 500 nA range | worst output; tt, ss_cold, ff_hot | | | 0.38%, 1.01%, 0.59% | below 3% | model |
 | Model against the transistors, 5 uA range | as above | | | 0.36%, 0.67%, 0.05% | below 3% | model |
 
-The project adds rows of its own in the same run, all met: overshoot after EN with RANGE changed while disabled (0.19% worst), the binding overshoot rows again at ss, -40 C and 3.6 V (8.96% and 3.70%), and the overshoot after EN under 30 mismatch samples at tt (0.12% and 0.45%).
+The project adds rows of its own in the same run, all met: overshoot after EN with RANGE changed while disabled (0.15% worst), the binding overshoot rows again at ss, -40 C and 3.6 V (8.47% and 3.07%), and the overshoot after EN under 30 mismatch samples at tt (1.32% and 5.90%).
 
-RANGE may also be changed while the IP runs, which no row of the specification covers. The stability bench toggles it on the 500 nA instance and prints the result under names of its own: the outputs pass their new final value by up to 12.96% after RANGE rises and 15.45% after it falls (ss_cold), and settle to 1% within 3.38 us (extracted, the same run). Changing RANGE with EN low avoids that, as the project's row above shows.
+RANGE may also be changed while the IP runs, which no row of the specification covers. The stability bench toggles it on the 500 nA instance and prints the result under names of its own: the outputs pass their new final value by up to 12.92% after RANGE rises and 15.53% after it falls (ss_cold), and settle to 1% within 3.36 us (extracted, the same run). Changing RANGE with EN low avoids that, as the project's row above shows.
 
-Outside CI, the crossings of the specification's ranges (ss at -40 C and 3.6 V, ff at 125 C and 2.2 V, ss transistors with bcs passives, ff transistors with wcs passives) are recorded in runs/crossings.md and runs/model-crossings.md, and the start-up under mismatch at ss_cold in runs/startup-mismatch.md. On the present circuit, make crossings (commit be30e44) met every row that applies at the crossings, with at most 8.96% overshoot, 4.52 us settling and 4.54 us start-up, and the model bench at the crossings (commit 45e0d3f) stayed within 0.97% of the transistors. RANGE changed while running gave up to 20.66% there (ss with bcs passives). Under 30 mismatch samples at ss_cold (make startup-mismatch, commit 92fac16) every start-up ran, with no lock, at most 6.07 us to within 5% and at most 3.16% and 8.54% overshoot after EN. The same sweep at ss, -40 C and 3.6 V was stopped unfinished for lack of time.
+Outside CI, the crossings of the specification's ranges (ss at -40 C and 3.6 V, ff at 125 C and 2.2 V, ss transistors with bcs passives, ff transistors with wcs passives) are recorded in runs/crossings.md and runs/model-crossings.md, and the start-up under mismatch at ss_cold in runs/startup-mismatch.md. With the core alone drawn, make crossings (commit be30e44) met every row that applies at the crossings, with at most 8.96% overshoot, 4.52 us settling and 4.54 us start-up, and the model bench at the crossings (commit 45e0d3f) stayed within 0.97% of the transistors. RANGE changed while running gave up to 20.66% there (ss with bcs passives). With six blocks drawn, the stability bench at the four crossings (runs/parasitics.md, commit 319fd7f) gave at most 8.47% overshoot on the 500 nA range and 8.49% on the 5 uA range (after EN at ff, 125 C, 2.2 V), and at most 4.59 us settling. Under 30 mismatch samples at ss_cold (make startup-mismatch, commit 92fac16) every start-up ran, with no lock, at most 6.07 us to within 5% and at most 3.16% and 8.54% overshoot after EN. The same sweep at ss, -40 C and 3.6 V was stopped unfinished for lack of time.
 
 ## Curves
 
@@ -73,25 +73,22 @@ The curves are drawn by doc/plot_datasheet.py (`make datasheet-plots RUN=...`) f
 
 ## Area
 
-| Part | Area | Source |
-|---|---|---|
-| bias_core as drawn | 3790 um2 | bias_core.area_um2 in `signoff run signoff/bias_core.toml` of the same CI run |
-| Whole IP | about 11440 um2 (estimate) | `make area-estimate` on the netlists of commit d42a5ab and the drawn area above |
+Six blocks are drawn, and their areas are CELL.area_um2 from `signoff run signoff/bias_core.toml` in the same CI run. The start-up is not drawn yet, so its area is estimated from its device area (W times L of every MOS, rppd and cap_cmim) times the ratio of layout to device area of the six drawn blocks together, 2.40 (`make area-estimate`). The blocks are not yet assembled, so the total leaves out the routes and rails between them.
 
-The other six blocks are not drawn yet. The estimate takes each block's device area (W times L of every MOS, rppd and cap_cmim) and scales it by the drawn core's ratio of layout to device area, 1.23. In bias_core the capacitors sit over the devices, and the estimate assumes the same for the other blocks.
-
-| Block | Device area | Estimated area |
-|---|---|---|
-| bias_core | 3087 um2 | 3790 um2 (drawn) |
-| casc_bias | 1488 um2 | 1827 um2 |
-| control | 9 um2 | 11 um2 |
-| kick_ref | 1582 um2 | 1942 um2 |
-| out_snk | 1256 um2 | 1541 um2 |
-| out_src | 400 um2 | 491 um2 |
-| startup | 1497 um2 | 1838 um2 |
-| whole IP | 9319 um2 | 11440 um2 |
+| Block | Device area | Area | Source |
+|---|---|---|---|
+| bias_core | 3084 um2 | 3790 um2 | drawn, 47.4 x 80.0 um |
+| casc_bias | 1488 um2 | 1940 um2 | drawn, 31.8 x 61.0 um |
+| control | 9 um2 | 213 um2 | drawn, 16.7 x 12.7 um |
+| kick_ref | 1582 um2 | 6863 um2 | drawn, 85.7 x 80.0 um |
+| out_snk | 1256 um2 | 4076 um2 | drawn, 74.0 x 55.1 um |
+| out_src | 400 um2 | 1878 um2 | drawn, 54.7 x 34.3 um |
+| startup | 1497 um2 | about 3590 um2 | estimated |
+| all blocks | 9315 um2 | about 22350 um2 | |
 
 ![bias_core as drawn](bias_core_layout.png)
+
+The other drawn blocks are rendered the same way in doc/out_src_layout.png, doc/out_snk_layout.png, doc/casc_bias_layout.png, doc/control_layout.png and doc/kick_ref_layout.png (`make layout-plot`).
 
 ## Real-number model
 

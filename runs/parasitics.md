@@ -76,4 +76,4 @@ Before: CI run of commit d42a5ab (datasheet). After: `signoff sim signoff/giebel
 
 ## Timed run (design review L5)
 
-The startup bench is the longest single run. With the six blocks extracted, `signoff sim signoff/giebel_bias.toml startup --corner ss_cold` on commit 319fd7f took 24 min 1 s of wall time and 22 min 56 s of CPU time for its one ngspice run (one thread), while the 30 mismatch samples and the other stability and crossing runs above shared the 8 cores. The design review's figure for the core alone was about 16 CPU-minutes, so the five drawn blocks made the run about 1.4 times longer. It runs once per corner in CI, in parallel, so it sets about 24 minutes of the CI time; the README gives the whole CI time.
+The startup bench is the longest single run. With the six blocks extracted, `signoff sim signoff/giebel_bias.toml startup --corner ss_cold` on commit 319fd7f took 24 min 1 s of wall time and 22 min 56 s of CPU time for its one ngspice run (one thread), while the 30 mismatch samples and the other stability and crossing runs above shared the 8 cores. The design review's figure for the core alone was about 16 CPU-minutes, so the five drawn blocks made the run about 1.4 times longer. In CI it runs once per corner beside the other benches; at ss_cold it took 29 min under that load in the CI run of commit 132091d, whose whole .ci/run took 69 min on 8 cores. The enable bench then went from three IP instances over 60 us to two over 45 us (about 390 s to 184 s a sample, 30 samples) and the mismatch bench from 30 us to 16 us, and the .ci/run of commit f4989dd took 50 min 40 s.
