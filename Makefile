@@ -20,7 +20,7 @@ all: netlist layout
 netlist: $(NETLISTS)
 
 # drawn blocks, written into build/layout (never committed)
-DRAWN := bias_core out_src out_snk casc_bias control kick_ref
+DRAWN := bias_core out_src out_snk casc_bias control kick_ref startup
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 layout: $(LAYOUTS)

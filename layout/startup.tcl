@@ -7,9 +7,9 @@ source [file join [file dirname [info script]] common.tcl]
 # kept per net and height and drawn last; Metal3 risers and Metal4 bridges
 # join them.
 
-proc device {name kind w l nf} {
+proc device {name kind w l nf {joined 1}} {
     global mos_common size
-    make_device startup_$name $kind [dict merge $mos_common [list w $w l $l nf $nf]]
+    make_device startup_$name $kind [dict merge $mos_common [list w $w l $l nf $nf conn_gates $joined]]
     set size($name) [list $w $l $nf]
 }
 
@@ -257,7 +257,7 @@ device mor sg13_hv_nmos 25 2.8 2
 device msn sg13_hv_nmos 13.89 0.5 6
 device mnr sg13_hv_nmos 10.42 0.5 6
 device mn_pair sg13_hv_nmos 10 1 1
-device mn_array sg13_hv_nmos 2 2 10
+device mn_array sg13_hv_nmos 2 2 10 0
 device mn_small sg13_hv_nmos 0.5 0.5 1
 device mn_narrow sg13_hv_nmos 0.5 2 1
 device mn_unit sg13_hv_nmos 1 0.5 1
@@ -272,12 +272,15 @@ device mfe2 sg13_hv_nmos 0.5 20 1
 device mpm sg13_hv_nmos 1 4 1
 device mcpm sg13_hv_nmos 0.5 4 1
 
+make_device startup_cap_large cap_cmim {w 12 l 12 doports 0}
+make_device startup_cap_medium cap_cmim {w 6 l 6 doports 0}
+make_device startup_cap_small cap_cmim {w 3 l 3 doports 0}
 device msp sg13_hv_pmos 18.75 1 4
 device mfc sg13_hv_pmos 15.96 1 3
 device mfcc sg13_hv_pmos 11.97 0.5 2
 device mpr sg13_hv_pmos 14.06 1 4
 device mp_pair sg13_hv_pmos 10 1 1
-device mp_array sg13_hv_pmos 2 2 10
+device mp_array sg13_hv_pmos 2 2 10 0
 device mp_small sg13_hv_pmos 0.5 0.5 1
 device mp_unit sg13_hv_pmos 1 0.5 1
 device mp_narrow sg13_hv_pmos 0.5 2 1
@@ -389,11 +392,24 @@ proc array_row {name nets slots} {
     }
 }
 
+# Array rows have a gate contact for each finger. Facing rows share a
+# Metal1 plate over fingers 1 to 8, and each end finger is a dummy with
+# its gate on its outer column.
 proc gate_plate {lower upper} {
     set y1 [expr {[bar $lower] - 0.08}]
     set y2 [expr {[bar $upper] + 0.08}]
-    rect m1 [column $lower 0] $y1 [column $lower 10] $y2
+    rect m1 [expr {[column $lower 1] + 0.21}] $y1 [expr {[column $lower 9] - 0.21}] $y2
     return [expr {($y1 + $y2) / 2.0}]
+}
+
+proc dummy_gates {name} {
+    lassign [geometry $name] w l nf x edge side
+    set y1 [expr {$edge + $side * ($w - 0.1)}]
+    set y2 [expr {$edge + $side * ($w + 0.3)}]
+    set x0 [column $name 0]
+    set x10 [column $name 10]
+    rect m1 [expr {$x0 - 0.13}] $y1 [expr {$x0 + 0.4}] $y2
+    rect m1 [expr {$x10 - 0.4}] $y1 [expr {$x10 + 0.13}] $y2
 }
 
 proc bar_point {x y} {
@@ -427,6 +443,9 @@ foreach name {MSPTA MFAA MRBD MFAB MSPTB} {
 }
 
 set rb_plates [list [gate_plate MSPTA MFAA] [gate_plate MRBD MFAB]]
+set y [bar MSPTB]
+rect m1 [expr {[column MSPTB 1] + 0.21}] [expr {$y - 0.08}] [expr {[column MSPTB 9] - 0.21}] [expr {$y + 0.08}]
+foreach name {MSPTA MFAA MRBD MFAB MSPTB} {dummy_gates $name}
 set x [expr {[column MRBD 1] + 1.19}]
 foreach y [concat $rb_plates [bar MSPTB]] {bar_point $x $y}
 riser RB $x [concat $rb_plates [bar MSPTB]]
@@ -517,7 +536,7 @@ gate MSOC VCN
 # Two rows share the gate channel between them. The lower one stands on
 # the strip over the array, the upper one hangs from the top strip.
 
-set channels(ns_low) {VSS {27.25 m1} VN 28.0 net25 28.0 net12 28.55 net34 28.55 net24 29.1}
+set channels(ns_low) {VSS {27.25 m1} VN 28.0 net25 29.1 net12 28.55 net34 28.55 net24 29.1}
 set channels(ns_gate) {KB 31.3 KOB 31.3 KN 31.3 net25 31.3 RB 31.3 ENA 31.85 LANDN 32.4 KNB 32.4 ENB 32.4
     LAND 32.95 KP 33.5 KO 34.05}
 set channels(ns_high) {VSS {36.8 m1}}
@@ -525,7 +544,7 @@ foreach net {RB KI KB LAND LANDN KOB KNB ENB KP KN KO net12 net34} {dict set cha
 
 set cells {mfe2 mn_small mpm mcpm}
 lassign [line 15.6 0.3 $cells] centres
-set nets {{{KB -9.0} net25 VSS} {net25 VN net24} {RB net12 VSS} {RB net34 VSS}}
+set nets {{{KB -9.0} VSS net25} {net25 VN net24} {RB net12 VSS} {RB net34 VSS}}
 set devices {}
 foreach name {MFE2 MFSW MPM MCPM} cell $cells x $centres net $nets {lappend devices $name $cell $x $net}
 row 29.6 1 ns_low ns_gate $devices
@@ -617,6 +636,7 @@ foreach name {MSNTA MSOTA MRPA MRPB MSOTB MSNTB} {
     rect m1 [expr {[column $name 9] - 0.15}] $y1 [expr {$strip_right + 1.0}] $y2
 }
 set rp_plates [list [gate_plate MSNTA MSOTA] [gate_plate MRPA MRPB] [gate_plate MSOTB MSNTB]]
+foreach name {MSNTA MSOTA MRPA MRPB MSOTB MSNTB} {dummy_gates $name}
 proc parray_x {k offset} {
     return [expr {[column MRPA $k] + $offset}]
 }
@@ -652,7 +672,7 @@ set channels(ps_gate) {}
 set channels(ps_high) {}
 plan ps_low {39.8 40.35} sd [list 40.9 1 $ps_low] {}
 plan ps_gate {42.6 43.15 43.7 44.25 44.8 45.35} gate [list 40.9 1 $ps_low 50.5 -1 $ps_high] \
-    [list KI 4.71 KB 6.19 VCP 13.5 ENB 17.25 LANDN 12.5 ENA 9.2 ENA 42.5]
+    [list KI 4.71 KB 6.19 ENB 17.25 LANDN 12.5 ENA 9.2 ENA 42.5]
 plan ps_high {50.95 51.5} sd [list 50.5 -1 $ps_high] {net1 6.59 net10 16.5}
 foreach k {1 3} {hook MSP $k net1 [ch ps_high net1]}
 row 40.9 1 ps_low ps_gate $ps_low
@@ -667,7 +687,7 @@ foreach {name k} {MCPS 1 MFD 0 MCPR2 0} {diode $name $k}
 riser VP 8.3 {47.51 50.3 61.0}
 riser VNO 8.23 {3.0 34.96}
 riser VN 36.73 {3.0 15.51 28.0}
-route VCP 47.0 [list 13.5 [list [ch ps_gate VCP]] 15.6 {54.29} 32.31 [list [ch ps_high VCP]]]
+route VCP 47.0 [list 13.89 [list [ch ps_gate VCP]] 15.6 {54.29} 32.31 [list [ch ps_high VCP]]]
 riser VCN 59.3 {3.62 5.62}
 route VCN 20.5 {57.0 {5.62 19.4} 12.0 {30.27}}
 riser ENA 9.2 [list 32.27 [ch ps_gate ENA]]
@@ -676,7 +696,7 @@ riser ENA 42.5 [list 31.85 [ch ps_gate ENA]]
 riser ENB [column MINE 1] [list 32.4 35.95 [ch ps_gate ENB]]
 riser ENB 17.25 [list [ch ps_low ENB] [ch ps_gate ENB]]
 riser KP 29.32 {14.38 25.58 33.5}
-route KP 46.0 [list [column MSPR 0] {33.5 35.95} 24.09 [list [ch ps_low KP]] 10.29 [list [ch ps_gate KP]] 13.45 [list [ch ps_high KP]]]
+route KP 51.9 [list [column MSPR 0] {33.5 35.95} 24.09 [list [ch ps_low KP]] 10.29 [list [ch ps_gate KP]] 13.45 [list [ch ps_high KP]]]
 route KN 48.5 [list 48.07 [list [slot MSNTA 3]] 24.69 [list [ch ps_low KN]] 16.21 [list [ch ps_gate KN]] [column MSNL 0] {31.3 35.95} 60.05 {3.0}]
 route KO 49.1 [list 46.87 [list [slot MSOTA 3]] 27.05 [list [ch ps_low KO]] 14.73 [list [ch ps_gate KO]] [column MSOL 0] {34.05 35.95} 11.16 {29.0}]
 route KB 37.7 [list [column MB3 0] {31.3 35.95} 6.19 [list [ch ps_low KB] [ch ps_gate KB]]]
@@ -685,35 +705,88 @@ route LANDN 36.5 [list [column ML4 0] {32.4 35.95} 12.5 [list [ch ps_low LANDN] 
 route LAND 38.9 [list [column MLIN 0] {32.95 35.95} 8.27 [list [ch ps_low LAND]]]
 route KNB 39.5 [list [column MINK 1] {32.4 35.95} 16.65 [list [ch ps_low KNB]] 11.77 [list [ch ps_gate KNB]]]
 route KOB 37.1 [list [column MINO 0] {31.3 35.95} 14.29 [list [ch ps_low KOB]] 13.25 [list [ch ps_gate KOB]]]
-riser net5 9.9 {24.5 31.0}
+riser net20 9.9 {24.5 31.0}
 set x 28.6
 riser VDD $x [list [ch ps_high VDD]] 38.84
-via_stack {via1 via2} [expr {$x - 0.1}] 38.74 [expr {$x + 0.1}] 38.94
+via_stack {via1 via2} [expr {$x - 0.1}] 38.59 [expr {$x + 0.1}] 39.09
 riser RP 39.14 [list [ch ps_gate RP] [lindex $rp_plates 0]]
 route RP 45.4 [list 3.23 [list [ch ps_low RP]] 23.5 [list [ch ps_gate RP]]]
-route RB 27.0 [list 20.39 {26.02} [column MRBO 0] {35.95} 43.0 {31.3} 53.2 {5.62} 58.1 {3.62} 55.8 [list [slot MRPA 2]]]
-bar_point 27.6 [bar MPS1]
-route net12 47.6 [list 27.6 [list [bar MPS1]] 38.21 {28.55} [column MPGP 0] {35.95}]
+route RB 27.0 [list 20.39 {26.02} [column MRBO 0] {35.95} 44.0 {31.3} 53.2 {5.62} 58.1 {3.62} 55.8 [list [slot MRPA 2]]]
+bar_point 24.4 [bar MPS1]
+route net12 52.5 [list 24.4 [list [bar MPS1]] 38.21 {28.55}]
+route net12 33.8 {38.21 {} 47.87 {35.95}}
 route net13 45.4 [list 29.6 {60.0} 54.3 {4.0}]
-bar_point 33.48 [bar MNS1]
-riser net14 33.48 [list [bar MNS1] [ch ps_low net14]]
+bar_point 29.9 [bar MNS1]
+riser net14 29.9 [list [bar MNS1] [ch ps_low net14]]
 bar_point 23.96 [bar MOS1]
-route net18 30.5 [list 23.96 [list [bar MOS1]] 35.3 [list [ch ps_low net18]]]
+route net18 30.5 [list 23.96 [list [bar MOS1]] 34.6 [list [ch ps_low net18]]]
 riser net10 16.5 [list [ch ps_high net10] 53.0]
-route net23 10.0 [list 18.0 {55.0 43.7} 56.11 {4.5}]
+route net23 10.0 [list 18.0 [list 55.0 [ch ps_gate net23]] 56.11 {4.5}]
 route FF1 10.6 [list 28.12 {15.82} 55.23 {3.5}]
-route net17 50.0 [list 35.9 {4.0} 25.61 [list [ch ps_high net17]]]
-route net21 26.4 [list 21.58 {4.0} 47.91 [list [ch ps_low net21]]]
+route net17 27.6 [list 39.6 {4.0} 25.61 [list [ch ps_high net17]]]
+route net21 26.4 [list 21.58 {4.0} 48.6 [list [ch ps_low net21]]]
 route net35 44.6 [list 58.7 {3.0} 30.93 [list [ch ps_high net35]]]
 route net30 44.0 [list 46.21 {18.4} 27.97 [list [ch ps_high net30]]]
-riser net33 53.85 [list [ch ps_low net33] [ch ps_gate net33]]
+riser net33 52.7 [list [ch ps_low net33] [ch ps_gate net33]]
 riser net26 45.0 [list 19.12 20.12 [ch ps_low net26]]
+route net32 47.6 [list 30.33 [list [ch ps_high net32]] 53.25 [list [ch ps_low net32]]]
+route net24 43.4 [list 19.77 [list [ch ps_high net24]] 37.61 {29.1}]
+route net25 42.8 [list 36.1 {29.1 31.3} 21.75 [list [ch ps_high net25]]]
+route net34 34.4 [list 43.19 {28.55} 49.46 [list 35.95 [ch ps_gate net34]]]
 
-foreach key [lsort [array names track_span]] {
-    set xs [lsort -real $track_span($key)]
-    puts "TRACK $key [lindex $xs 0] [lindex $xs end]"
+# MIM CAPACITORS
+# The top plate leaves on a TopMetal1 tab to a Metal5 island, which drops
+# through Via4 onto a Metal4 bridge or, with Via3, onto a riser of its net.
+# The island keeps its vias 0.81 um or more from the MIM (MIM.i). The
+# bottom plate reaches a tie through a via stack at the end of a Metal5 tab.
+
+proc mim {name cell x y island_x island_y via_y {riser_via 1}} {
+    place $cell $name $x $y
+    rect m5 [expr {$island_x - 0.8}] [expr {min($via_y, $island_y) - 0.5}] [expr {$island_x + 0.8}] [expr {max($via_y, $island_y) + 0.5}]
+    rect via5 [expr {$island_x - 0.31}] [expr {$island_y - 0.31}] [expr {$island_x + 0.31}] [expr {$island_y + 0.31}]
+    set cuts [expr {$riser_via ? {via3 via4} : {via4}}]
+    via_stack $cuts [expr {$island_x - 0.1}] [expr {$via_y - 0.25}] [expr {$island_x + 0.1}] [expr {$via_y + 0.25}]
 }
-foreach r $risers {puts "RISER $r"}
+
+proc plate_tie {x1 y1 x2 y2 x y} {
+    rect m5 $x1 $y1 $x2 $y2
+    via_stack {via1 via2 via3 via4} [expr {$x - 0.1}] [expr {$y - 0.25}] [expr {$x + 0.1}] [expr {$y + 0.25}]
+}
+
+mim CGCN startup_cap_large 47.5 58.4 45.0 50.85 49.95
+rect m6 44.0 50.1 46.0 53.5
+riser net26 45.0 {} {39.8 49.95}
+plate_tie 53.0 64.9 54.0 67.48 53.5 67.48
+
+mim CGCP startup_cap_large 51.0 24.0 43.19 29.0 30.1
+rect m6 42.2 28.0 47.0 29.8
+plate_tie 57.5 21.5 61.03 22.5 61.03 22.0
+
+mim CFEN startup_cap_medium 31.0 33.0 36.1 33.5 32.6
+rect m6 33.0 32.5 37.1 34.5
+
+mim CKB startup_cap_small 10.0 34.0 10.0 38.6 37.6 0
+rect m6 9.0 35.0 11.0 39.4
+plate_tie 7.3 35.9 7.9 37.05 7.6 36.8
+
+mim CKI startup_cap_small 4.0 34.0 4.8 39.2 38.3 0
+rect m6 3.3 35.0 5.6 40.0
+plate_tie 2.7 35.9 3.3 37.05 3.0 36.8
+plate_tie 31.7 36.4 32.3 37.05 32.0 36.8
+
+# PORTS
+label_port VDD m1 1 0.62 50.0 1.62 51.0
+label_port VSS m1 2 0.27 0.27 1.27 0.87
+label_port ENA m3 3 42.35 35.0 42.65 35.6
+label_port VP m3 4 8.15 55.0 8.45 55.6
+label_port VCP m3 5 15.45 52.0 15.75 52.6
+label_port VN m3 6 36.58 8.0 36.88 8.6
+label_port VCN m3 7 56.85 12.0 57.15 12.6
+label_port VNO m3 8 8.08 15.0 8.38 15.6
+label_port KI m3 9 4.56 40.5 4.86 41.0
+label_port KB m3 10 [expr {[column MB3 0] - 0.15}] 33.0 [expr {[column MB3 0] + 0.15}] 33.5
+label_port RP m3 11 38.99 46.0 39.29 46.5
+
 draw_tracks
 check_spacing $tracks m2
 check_spacing $risers m3
