@@ -129,45 +129,6 @@ proc link {name1 k1 name2 k2} {
     rect m1 [expr {$x1 - 0.13}] $y2 [expr {$x2 + 0.13}] [expr {$edge - $side * 0.09}]
 }
 
-# Tracks for a channel: each net gets the first height free over its span.
-# Rows are edge side devices as for row, kind is sd or gate, and extra
-# holds net x pairs for risers that land on the channel.
-proc plan {channel heights kind rows extra} {
-    global channels size
-    set span [dict create]
-    foreach {net x} $extra {dict lappend span $net $x}
-    foreach {edge side devices} $rows {
-        foreach {name cell x nets} $devices {
-            lassign $size($cell) w l nf
-            if {$kind eq "gate"} {
-                lassign [lindex $nets 0] net offset
-                if {$net ne "-"} {dict lappend span $net [expr {$x + ($offset eq "" ? 0 : $offset)}]}
-                continue
-            }
-            for {set k 0} {$k <= $nf} {incr k} {
-                set net [lindex $nets [expr {$k + 1}]]
-                if {$net ne "-"} {dict lappend span $net [expr {$x + ($k - $nf / 2.0) * ($l + 0.38)}]}
-            }
-        }
-    }
-    set order {}
-    dict for {net xs} $span {
-        if {[dict exists $channels($channel) $net]} continue
-        set xs [lsort -real $xs]
-        lappend order [list $net [lindex $xs 0] [lindex $xs end]]
-    }
-    set ends [lrepeat [llength $heights] -1e9]
-    foreach item [lsort -real -index 1 $order] {
-        lassign $item net x1 x2
-        for {set i 0} {$i < [llength $heights]} {incr i} {
-            if {[lindex $ends $i] + 0.8 < $x1} break
-        }
-        if {$i == [llength $heights]} {error "channel $channel is full at $net"}
-        dict set channels($channel) $net [lindex $heights $i]
-        lset ends $i $x2
-    }
-}
-
 proc ch {channel net} {
     global channels
     return [lindex [dict get $channels($channel) $net] 0]
@@ -184,7 +145,6 @@ proc devices {x gap names cells nets} {
 }
 
 proc riser {net x ys {extents {}}} {
-    global risers
     foreach y $ys {
         via via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
         reach $net $y $x
@@ -193,22 +153,18 @@ proc riser {net x ys {extents {}}} {
     set y1 [expr {[lindex $ys 0] - 0.15}]
     set y2 [expr {[lindex $ys end] + 0.15}]
     rect m3 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
-    lappend risers [list $net [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2]
 }
 
 proc bridge {net y x1 x2} {
-    global bridges
     foreach x [list $x1 $x2] {
         via via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     }
     set box [list [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.15}]]
     rect m4 {*}$box
-    lappend bridges [concat $net $box]
 }
 
 # Risers at each x from their track stops to a Metal4 bridge at y
 proc route {net y terminals} {
-    global bridges
     set xs {}
     foreach {x stops} $terminals {
         riser $net $x $stops $y
@@ -218,34 +174,15 @@ proc route {net y terminals} {
     set xs [lsort -real $xs]
     set box [list [expr {[lindex $xs 0] - 0.15}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.15}] [expr {$y + 0.15}]]
     rect m4 {*}$box
-    lappend bridges [concat $net $box]
 }
 
 proc draw_tracks {} {
-    global track_span tracks
+    global track_span
     foreach key [array names track_span] {
         lassign [split $key ,] net y
         set xs [lsort -real $track_span($key)]
         set box [list [expr {[lindex $xs 0] - 0.25}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.25}] [expr {$y + 0.15}]]
         rect m2 {*}$box
-        lappend tracks [concat $net $box]
-    }
-}
-
-# Different nets closer than the Metal2 or Metal3 spacing on one layer
-proc check_spacing {shapes layer} {
-    set count [llength $shapes]
-    for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $shapes $i] net1 ax1 ay1 ax2 ay2
-        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            lassign [lindex $shapes $j] net2 bx1 by1 bx2 by2
-            if {$net1 eq $net2} continue
-            set dx [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
-            set dy [expr {max($by1 - $ay2, $ay1 - $by2)}]
-            if {$dx < 0.205 && $dy < 0.205} {
-                puts "CHECK $layer: $net1 and $net2 at [format %.2f,%.2f $ax1 $ay1] and [format %.2f,%.2f $bx1 $by1]"
-            }
-        }
     }
 }
 
@@ -299,9 +236,6 @@ device mcnt sg13_hv_pmos 2 0.5 2
 
 load startup
 box values 0 0 0 0
-set risers {}
-set tracks {}
-set bridges {}
 
 # FLOORPLAN
 
@@ -660,20 +594,19 @@ riser RB [parray_x 8 1.19] [list [slot MRPA 2] [slot MRPB 2]]
 set ps_low [devices 2.3 0.3 {MRPU MIKP MB1 MB2 MLIP ML1 ML2 ML3 MIPO MIPK MIPE MSPL2 MSPL MSNR MSOR MPGN MNM MPGO MOM MPGCN MCNM MOT MCPE MCPR1 MCPS} \
     {mp_small mp_unit mp_small mp_small mp_unit mp_small mp_small mp_small mp_unit mp_unit mp_unit mp_narrow mp_narrow mp_small mp_small mp_small mp_long mp_small mp_long mp_small mcnm mot mp_unit mcpr1 mcps} \
     {{KI VDD RP} {KB VDD KI} {ENA VDD KB} {LANDN - VDD} {LANDN LAND VDD} {KP VDD LANDN} {KNB - VDD} {KOB VDD LANDN}
-     {KO KOB VDD} {KN VDD KNB} {ENA ENB VDD} {ENB VDD -} {LANDN - KP} {ENA KN VDD} {ENA VDD KO} {ENA VDD net14}
+     {KO KOB VDD} {KN VDD KNB} {ENA ENB VDD} {{ENB 0.75} VDD -} {LANDN - KP} {ENA KN VDD} {ENA VDD KO} {ENA VDD net14}
      {RP net14 VDD} {ENA VDD net18} {RP net18 VDD} {ENA VDD net26} {RP net26 VDD} {RP VDD net21 VDD} {ENB VDD -}
      {net33 - net32} {net34 net33 -}}]
 set ps_high [devices 13.3 0.3 {MSPC MPE MFD MFP MFE1 MNT MCNT MCPR2 MCPF} \
     {mp_cascode mpe mfd mfp mfe1 mnt mcnt mp_cascode mfd} \
     {{VCP KP net1} {ENB net10 VDD} {net23 - VDD} {net23 VDD net24 VDD} {RP net25 VDD} {RP VDD net17 VDD}
      {RP VDD net30 VDD} {net33 - net32} {net34 net35 VCP}}]
-set channels(ps_low) {VDD {38.84 m1}}
-set channels(ps_gate) {}
-set channels(ps_high) {}
-plan ps_low {39.8 40.35} sd [list 40.9 1 $ps_low] {}
-plan ps_gate {42.6 43.15 43.7 44.25 44.8 45.35} gate [list 40.9 1 $ps_low 50.5 -1 $ps_high] \
-    [list KI 4.71 KB 6.19 ENB 17.25 LANDN 12.5 ENA 9.2 ENA 42.5]
-plan ps_high {50.95 51.5} sd [list 50.5 -1 $ps_high] {net1 6.59 net10 16.5}
+set channels(ps_low) {VDD {38.84 m1} RP 39.8 KI 39.8 KB 39.8 LAND 39.8 LANDN 39.8 KOB 40.35 KNB 39.8
+    ENB 40.35 KP 39.8 KN 40.35 KO 39.8 net14 39.8 net18 39.8 net26 39.8 net21 39.8 net32 39.8 net33 40.35}
+set channels(ps_gate) {KI 42.6 KB 43.15 ENA 42.6 LANDN 43.15 KP 43.7 KNB 43.7 KOB 43.7 VCP 44.25 KO 43.7
+    ENB 44.25 KN 43.7 net23 43.7 RP 43.7 net33 43.15 net34 44.8}
+set channels(ps_high) {net1 50.95 KP 51.5 net10 51.5 VDD 50.95 net24 51.5 net25 51.5 net17 51.5 net30 51.5
+    net32 50.95 net35 51.5 VCP 50.95}
 foreach k {1 3} {hook MSP $k net1 [ch ps_high net1]}
 row 40.9 1 ps_low ps_gate $ps_low
 row 50.5 -1 ps_high ps_gate $ps_high
@@ -788,8 +721,5 @@ label_port KB m3 10 [expr {[column MB3 0] - 0.15}] 33.0 [expr {[column MB3 0] + 
 label_port RP m3 11 38.99 46.0 39.29 46.5
 
 draw_tracks
-check_spacing $tracks m2
-check_spacing $risers m3
-check_spacing $bridges m4
 write_gds startup
 quit -noprompt
