@@ -125,3 +125,7 @@ At ff, 125 C, 2.2 V, the crossing with bcs passives, the overshoot after EN on t
 - Attempt 1: the VS and D2N tracks of the array's outer rows narrowed from 4.3 to 1.7 um, over less of each other's columns. The couplings fell to 37.3, 17.5 and 17.9 fF, and the enable bench with all six blocks drawn gave 8.20% (8.45% before). Kept.
 - Attempt 2: the floor's delay capacitor in the start-up at 7u and 8u instead of 6u gave 8.21% and 8.23%, so the floor does not start inside the copy's release transient. Not kept.
 The rest of the coupling lies between the source and drain columns of the devices, and the figure stays 1.8 points inside the specification's 10% (runs/parasitics.md).
+
+## Start-up drawn, first LVS
+The first drawing of the start-up (layout/startup.tcl) failed LVS with ENB and net23 on one net. In the PMOS logic rows MSPL2 (gate ENB, lower row) and MFP (gate net23, upper row) stood with their gate contacts 0.15 um apart in x, and each gate drops on Metal1 into the channel between the rows, MSPL2's up to the ENB track and MFP's down to the net23 track, which lay below it. The two drops overlapped on Metal1. The channel's track heights had also been given before net23's riser was added, so its track reached under ENB's span.
+Fix: MSPL2's gate contact moved 0.75 um along its gate, net23's riser entered in the channel's spans, and the channel heights written out in the script. LVS then matched (signoff run signoff/bias_core.toml --only drc,lvs,pex on commit e4347e5 of the block).
