@@ -116,7 +116,7 @@ The plan was reviewed before design by reviewers who had no part in it and who w
 Review of the whole-IP layout and the RANGE mode
 ------------------------------------------------
 
-The plan was then extended to draw every block, assemble one macro, and add RANGE changes while running through a slew-limited switch driver. A review of that change found three serious and two minor faults, marked L. The last column gives what the drawn blocks showed; the start-up and the assembled macro are not drawn yet.
+The plan was then extended to draw every block, assemble one macro, and add RANGE changes while running through a slew-limited switch driver. A review of that change found three serious and two minor faults, marked L. The last column gives what the drawn blocks showed; the macro is not assembled yet.
 
 .. list-table::
    :header-rows: 1
@@ -141,7 +141,7 @@ The plan was then extended to draw every block, assemble one macro, and add RANG
      - Each drawn block's own analog row on a deck with ideal sources in place of its neighbours. The specification allows no ideal source in or between the IP's blocks, and such a deck cannot see L1 (3.5% with ideal VP and VCP against 8.96% in the IP).
      - serious
      - No block deck with ideal neighbours. One analog configuration lists every drawn block with its layout for DRC, LVS and extraction, and its row is judged once every block in its deck is drawn, pending until then with that reason.
-     - signoff/bias_core.toml lists the six drawn blocks and runs DRC, LVS and extraction on each. Its line row stays pending until the start-up is drawn.
+     - signoff/bias_core.toml lists the seven drawn blocks and runs DRC, LVS and extraction on each, and judges its line row on them (1.442 %/V at ff_hot, SIGNOFF PASS on commit 435ffd4).
    * - L4
      - Routes on VP and VN. The drawn core is already near 60 to 100x on VP, not 150x, so a route rule stated as 150x cannot be met or checked.
      - minor

@@ -60,20 +60,23 @@ Each drawn block has its own Magic script in layout/, and the procs they share (
 - out_snk: MR and the four sink main devices in one common-centroid row with dummies, the cascodes unsplit with the drain in the middle, and the PMOS copy that feeds MR.
 - kick_ref: its 1+8 pair array common-centroid with dummies and its rppd row with end dummies, as in the core, so that the kick's landing tracks the core.
 - casc_bias and control: plain rows.
+- startup: the landing pairs (MPS and MPF, MNS and MNF, MOS and MOF) interdigitated with dummies beside their replicas, and the reference fingers of RP and RB with the sense and floor stacks in one PMOS and one NMOS array of 2u/2u fingers with dummies. It is drawn and in the analog configuration, but the models configuration still simulates its schematic (below).
 
-| Figure | bias_core | out_src | out_snk | casc_bias | control | kick_ref |
-|---|---|---|---|---|---|---|
-| Area as drawn (um2) | 3789.9 | 1878.0 | 4076.3 | 1939.8 | 213.0 | 6862.6 |
-| Outline (um) | 47.4 x 80.0 | 54.7 x 34.3 | 74.0 x 55.1 | 31.8 x 61.0 | 16.7 x 12.7 | 85.7 x 80.0 |
-| Farthest N+ from a substrate tie, LU.b (limit 20 um) | 16.71 um | no N+ outside the well | 15.83 um | 5.10 um | 1.47 um | 14.60 um |
-| Smallest margin to a metal spacing rule | 0 um (Metal5 wide line at 0.6 um) | 0.175 um (Metal2) | 0.080 um (Metal2) | 0.360 um (Metal5) | no wide line | 0.080 um (Metal1) |
+| Figure | bias_core | out_src | out_snk | casc_bias | control | kick_ref | startup |
+|---|---|---|---|---|---|---|---|
+| Area as drawn (um2) | 3789.9 | 1878.0 | 4076.3 | 1939.8 | 213.0 | 6862.6 | 4225.8 |
+| Outline (um) | 47.4 x 80.0 | 54.7 x 34.3 | 74.0 x 55.1 | 31.8 x 61.0 | 16.7 x 12.7 | 85.7 x 80.0 | 61.6 x 68.6 |
+| Farthest N+ from a substrate tie, LU.b (limit 20 um) | 16.71 um | no N+ outside the well | 15.83 um | 5.10 um | 1.47 um | 14.60 um | 12.55 um |
+| Smallest margin to a metal spacing rule | 0 um (Metal5 wide line at 0.6 um) | 0.175 um (Metal2) | 0.080 um (Metal2) | 0.360 um (Metal5) | no wide line | 0.080 um (Metal1) | 0.030 um (Metal1) |
 
-Every block is DRC clean in the kit's deck, matches its schematic in LVS and is extracted, in `signoff run signoff/bias_core.toml` of the same CI run (areas are CELL.area_um2 there), and the LU.b and spacing figures come from `make rule-margins` in that run.
+Every block is DRC clean in the kit's deck, matches its schematic in LVS and is extracted, in `signoff run signoff/bias_core.toml` (areas are CELL.area_um2 there), and the LU.b and spacing figures come from `make rule-margins`. The six columns on the left are from the CI run of commit f4989dd; the start-up was added in commit 435ffd4, where `make`, `make rule-margins` and `signoff run signoff/bias_core.toml` were run again on a clean clone with an empty HOME (9 min 40 s). With all seven blocks drawn, that configuration judges its own row on the extraction and ends in SIGNOFF PASS: line sensitivity 1.442 %/V on the 500 nA range at ff_hot.
+
+The models configuration does not list the start-up's layout yet. In exploration runs with it added (signoff sim on commit 435ffd4), drawing the start-up moved the overshoot after the supply steps at ss_cold from 8.47% to 8.88% and EN settling from 4.32 us to 4.62 us (4.87 us at 3.6 V), so it joins once its routing gives that margin back (runs/parasitics.md).
 
 The design review's layout cases L1 to L5 (doc/design_review.rst) and where each stands:
 - L1, supply step with the outputs drawn: overshoot_lo at ss_cold is 8.47% with the six blocks extracted, against 8.96% on the core alone (runs/parasitics.md). Each ISRC keeps the schematic's drain junction and has under 0.3 fF of wiring to VDD; the 3 fF route budget is missed, mostly through the extraction's MIM perimeter, and the step is met by the changes in doc/failures.md.
 - L2, RANGE changed while running: an unspecified use, given in the datasheet from the stability bench's running toggles.
-- L3, no block deck with ideal neighbours: signoff/bias_core.toml lists the six drawn blocks for DRC, LVS and extraction, and its line row stays pending until the start-up is drawn.
+- L3, no block deck with ideal neighbours: signoff/bias_core.toml lists the seven drawn blocks for DRC, LVS and extraction, and judges its line row on them.
 - L4, route budgets in fF: measured at about 0.19 points of overshoot a fF on VP (doc/failures.md).
 - L5, CPU time: the startup bench at ss_cold with six blocks extracted took 24 min on one core when run alone and 29 min in a full CI run (runs/parasitics.md), and the whole .ci/run took 50 min 40 s on 8 cores from a clean clone of commit f4989dd with an empty HOME. The enable bench was cut to two instances and the mismatch bench to 16 us for that; the CI run of the commit before took 69 min.
 
@@ -121,7 +124,7 @@ Each output pin drives the next stage in the benches: the input of a cascoded sg
 - `make test` netlists the schematics, draws the layouts, runs the project's own tests, the model's testbench and the rule margins, and then `signoff run` on both configurations in signoff/. .ci/run installs what the project uses and runs `make` and then `make test`; on commit f4989dd it took 50 min 40 s on 8 cores from a clean clone.
 - `make model-test` runs the model's self-checking testbench in Icarus on the typical parameters, and `make model-parameters` runs the model bench at the three corners and copies the parameters it writes into model/.
 - `make sim BENCH=stability CORNER=ss_cold` runs one bench at one corner.
-- `make layout` draws the six drawn blocks into build/layout, `make rule-margins` prints the LU.b and wide-metal margins of each, and `make layout-plot` renders doc/CELL_layout.png for each.
+- `make layout` draws the seven blocks into build/layout, `make rule-margins` prints the LU.b and wide-metal margins of each, and `make layout-plot` renders doc/CELL_layout.png for each.
 - `make parasitics` extracts the drawn blocks and prints the capacitances that runs/parasitics.md holds against the layout budgets, and `make node-capacitance` measures C_VN and C_S of the drawn core at tt, ss_cold and ff_hot (doc/design_review.rst).
 - `make area-estimate` prints the area of each block, measured for the drawn blocks in the last `signoff run signoff/bias_core.toml` here and estimated for the start-up from its device area, and `make datasheet-plots RUN=...` draws the datasheet's curves from a whole signoff run.
 - `make model-crossings` runs the model bench at each crossing and writes runs/model-crossings.md.

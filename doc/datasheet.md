@@ -73,7 +73,7 @@ The curves are drawn by doc/plot_datasheet.py (`make datasheet-plots RUN=...`) f
 
 ## Area
 
-Six blocks are drawn, and their areas are CELL.area_um2 from `signoff run signoff/bias_core.toml` in the same CI run. The start-up is not drawn yet, so its area is estimated from its device area (W times L of every MOS, rppd and cap_cmim) times the ratio of layout to device area of the six drawn blocks together, 2.40 (`make area-estimate`). The blocks are not yet assembled, so the total leaves out the routes and rails between them.
+Six blocks were drawn in that run, and their areas are CELL.area_um2 from `signoff run signoff/bias_core.toml` in it. The start-up was drawn afterwards (4225.8 um2, 61.6 x 68.6 um, commit 435ffd4); the table keeps the run's estimate for it, made from its device area (W times L of every MOS, rppd and cap_cmim) times the ratio of layout to device area of the six drawn blocks together, 2.40 (`make area-estimate`). The blocks are not yet assembled, so the total leaves out the routes and rails between them.
 
 | Block | Device area | Area | Source |
 |---|---|---|---|

@@ -77,3 +77,20 @@ Before: CI run of commit d42a5ab (datasheet). After: `signoff sim signoff/giebel
 ## Timed run (design review L5)
 
 The startup bench is the longest single run. With the six blocks extracted, `signoff sim signoff/giebel_bias.toml startup --corner ss_cold` on commit 319fd7f took 24 min 1 s of wall time and 22 min 56 s of CPU time for its one ngspice run (one thread), while the 30 mismatch samples and the other stability and crossing runs above shared the 8 cores. The design review's figure for the core alone was about 16 CPU-minutes, so the five drawn blocks made the run about 1.4 times longer. In CI it runs once per corner beside the other benches; at ss_cold it took 29 min under that load in the CI run of commit 132091d, whose whole .ci/run took 69 min on 8 cores. The enable bench then went from three IP instances over 60 us to two over 45 us (about 390 s to 184 s a sample, 30 samples) and the mismatch bench from 30 us to 16 us, and the .ci/run of commit f4989dd took 50 min 40 s.
+
+## Start-up drawn
+
+layout/startup.tcl draws the start-up (4225.8 um2), and signoff/bias_core.toml lists it since commit 435ffd4. The models configuration does not list it yet, so the CI figures above still simulate its schematic. Exploration runs with its layout added to a copy of signoff/giebel_bias.toml (`signoff sim ... --samples 0` on commit 435ffd4, all seven blocks extracted):
+
+| Bench, corner | Figure | Start-up on its schematic (CI run of f4989dd) | Start-up drawn |
+|---|---|---|---|
+| stability, ss_cold | overshoot_lo | 8.467% | 8.877% |
+| stability, ss_cold | overshoot_hi | 7.756% | 7.306% |
+| stability, ss_cold | settle_lo | 4.321 us | 4.619 us |
+| stability, ss, -40 C, 3.6 V | overshoot_lo | 8.467% | 8.885% |
+| stability, ss, -40 C, 3.6 V | settle_lo | 4.59 us (commit 319fd7f) | 4.868 us |
+| stability, ss, -40 C, 3.6 V | disabled_range_change | 0.008% | 0.981% |
+| line, ff_hot | sens_lo | 1.441 %/V | 1.442 %/V |
+| enable, tt, nominal devices | settle_lo | 3.43 to 3.87 us (30 samples) | 3.96 us |
+
+Drawing the start-up spends 0.41 points of the supply-step overshoot and 0.3 us of EN settling, which leaves 0.13 us at ss, -40 C, 3.6 V. Its couplings onto VP, VN, VCP, VCN and VNO have not been measured yet; they are the next thing to cut before the block joins the models configuration, since the step must not pass 8.47%.
