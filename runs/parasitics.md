@@ -95,4 +95,4 @@ layout/startup.tcl draws the start-up (4225.8 um2), and signoff/bias_core.toml l
 
 Drawing the start-up spends 0.41 points of the supply-step overshoot and 0.3 us of EN settling, which leaves 0.13 us at ss, -40 C, 3.6 V. Its couplings onto VP, VN, VCP, VCN and VNO have not been measured yet; they are the next thing to cut before the block joins the models configuration, since the step must not pass 8.47%.
 
-The extracted start-up has little wiring across the rails on the bias nodes (VP 0.44 fF to VSS, VN and VNO none to VDD, VCP 0.10 fF to VP), but VP couples by 10.2 fF in all to nodes inside the start-up (MSP's drain 3.46 fF, MFC's drain 2.13 fF, the VP knee's nodes 4.6 fF). In the one-instance step deck at ss_cold (kept outside the project) the start-up drawn gave 8.88%, and ideal capacitors cancelling those VP couplings gave 8.72%; cancelling VN's and VNO's couplings to the start-up's nodes changed nothing. So about 0.17 of the 0.41 points is VP's coupling into the start-up, and the rest is not found yet.
+The extracted start-up has little wiring across the rails on the bias nodes (VP 0.44 fF to VSS, VN and VNO none to VDD, VCP 0.10 fF to VP), but VP couples by 10.2 fF in all to nodes inside the start-up (MSP's drain 3.46 fF, MFC's drain 2.13 fF, the VP knee's nodes 4.6 fF). In the one-instance step deck at ss_cold (kept outside the project) the start-up drawn gave 8.88%, and ideal capacitors cancelling those VP couplings gave 8.72%; cancelling VN's and VNO's couplings to the start-up's nodes changed nothing. So about 0.17 of the 0.41 points is VP's coupling into the start-up, all of it the 4.6 fF to the VP knee's nodes (net11, net12, net13; cancelling those three alone gave 8.71%), which sit off after release and follow the step by only about half. Cancelling VCP's 3.6 fF to the start-up's nodes gave 8.86%. The rest is not found yet.
