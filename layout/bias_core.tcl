@@ -15,7 +15,8 @@ make_device bias_core_mpc sg13_hv_pmos [dict merge $mos_common {w 15 l 0.5 nf 3 
 make_device bias_core_res rppd {w 1 l 14.5 nx 31 guard 0 bar 0 vias 0 doports 0}
 make_device bias_core_cp cap_cmim {w 28 l 28 doports 0}
 make_device bias_core_cn cap_cmim {w 34 l 34 doports 0}
-make_device bias_core_cc cap_cmim {w 2.0 l 2.0 doports 0}
+set cc_size 2.0
+make_device bias_core_cc cap_cmim [list w $cc_size l $cc_size doports 0]
 
 load bias_core
 box values 0 0 0 0
@@ -286,7 +287,7 @@ rect via5 [expr {$spine_vp_x - 0.31}] 57.69 [expr {$spine_vp_x + 0.31}] 58.31
 via_stack {via3 via4} [expr {$spine_vp_x - 0.2}] 55.6 [expr {$spine_vp_x + 0.2}] 56.0
 
 # CC bottom plate (VN) drops to the VN spine through a tab below the cap
-rect m5 [lindex $spine_vn 0] 55.0 [lindex $spine_vn 1] 56.45
+rect m5 [lindex $spine_vn 0] 55.0 [lindex $spine_vn 1] [expr {$cc_y - $cc_size / 2.0 - 0.55}]
 via_stack {via3 via4} [expr {$spine_vn_x - 0.2}] 55.2 [expr {$spine_vn_x + 0.2}] 55.6
 
 # Bottom plates to the tie rings, on Metal5 tabs that keep Via4 0.81 um

@@ -62,7 +62,6 @@ proc hook {name k net y} {
 
 proc gate {name net} {
     lassign [geometry $name] w l nf
-    set half [expr {$nf * ($l + 0.38) / 2.0 - 0.1}]
     set x1 [expr {[column $name 0] + 0.1}]
     set x2 [expr {[column $name $nf] - 0.1}]
     bar_via $x1 $x2 [bar $name]
@@ -155,14 +154,6 @@ proc riser {net x ys {extents {}}} {
     rect m3 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
 }
 
-proc bridge {net y x1 x2} {
-    foreach x [list $x1 $x2] {
-        via via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    }
-    set box [list [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.15}]]
-    rect m4 {*}$box
-}
-
 # Risers at each x from their track stops to a Metal4 bridge at y
 proc route {net y terminals} {
     set xs {}
@@ -172,8 +163,7 @@ proc route {net y terminals} {
         lappend xs $x
     }
     set xs [lsort -real $xs]
-    set box [list [expr {[lindex $xs 0] - 0.15}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.15}] [expr {$y + 0.15}]]
-    rect m4 {*}$box
+    rect m4 [expr {[lindex $xs 0] - 0.15}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.15}] [expr {$y + 0.15}]
 }
 
 proc draw_tracks {} {
@@ -181,8 +171,7 @@ proc draw_tracks {} {
     foreach key [array names track_span] {
         lassign [split $key ,] net y
         set xs [lsort -real $track_span($key)]
-        set box [list [expr {[lindex $xs 0] - 0.25}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.25}] [expr {$y + 0.15}]]
-        rect m2 {*}$box
+        rect m2 [expr {[lindex $xs 0] - 0.25}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.25}] [expr {$y + 0.15}]
     }
 }
 
