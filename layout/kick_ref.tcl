@@ -107,7 +107,6 @@ small_device kick_ref_mpco sg13_hv_pmos 6 0.5 2
 small_device kick_ref_mpt sg13_hv_pmos 2 1 1
 small_device kick_ref_mpb2 sg13_hv_pmos 1 8 1
 small_device kick_ref_mp_clamp sg13_hv_pmos 1 0.5 1
-small_device kick_ref_mhd sg13_hv_pmos 4 1 1
 small_device kick_ref_mp_detect sg13_hv_pmos 2 2 1
 small_device kick_ref_mp_small sg13_hv_pmos 0.5 0.5 1
 small_device kick_ref_mp_seed sg13_hv_pmos 0.5 10 1
@@ -312,7 +311,7 @@ set rsel [list [expr {$msw_y + 5.07}] [expr {$msw_y + 5.9}]]
 bar_via [expr {$msw_x - 0.78}] [expr {$msw_x + 0.78}] [expr {$msw_y + 5.22}]
 rect m2 0.4 [lindex $rsel 0] [expr {$msw_x + 0.82}] [lindex $rsel 1]
 
-# VDDK WELL
+# MIRROR WELL
 # The mirror row (gates on VP) faces the cascode row across one channel.
 # Each cascode source stands under its mirror drain, so D1P, D2P and VCN1
 # are straight Metal1 columns. MP1 and MP2 sit side by side, sources on
@@ -320,20 +319,20 @@ rect m2 0.4 [lindex $rsel 0] [expr {$msw_x + 0.82}] [lindex $rsel 1]
 
 set channels(vddk_top) {KI 73.85 VP 74.45}
 set channels(vddk_middle) {XP 61.85 ND 62.45 VCN 63.05 VN 63.65 D1P 64.25 D2P 64.25 VCN1 64.25
-    DOP 64.85 VCP 65.45 VP 66.05 VDDK 66.65}
+    DOP 64.85 VCP 65.45 VP 66.05 VDD 66.65}
 set channels(vddk_bottom) {VCP 54.6}
 
 row 67.2 1 vddk_middle vddk_top {
-    MCP kick_ref_mp_clamp 42.59 {KI VP VDDK}
-    MCCP kick_ref_mp_clamp 44.17 {KI VCP VDDK}
-    MPO1 kick_ref_mp_mirror 47.0 {VP DOP VDDK}
-    MP1 kick_ref_mp_mirror 51.08 {VP VDDK D1P}
-    MP2 kick_ref_mp_mirror 55.16 {VP VDDK D2P}
-    MPB kick_ref_mp_mirror 59.24 {VP VDDK VCN1}
-    MPO2 kick_ref_mp_mirror 63.32 {VP VDDK DOP}
+    MCP kick_ref_mp_clamp 42.59 {KI VP VDD}
+    MCCP kick_ref_mp_clamp 44.17 {KI VCP VDD}
+    MPO1 kick_ref_mp_mirror 47.0 {VP DOP VDD}
+    MP1 kick_ref_mp_mirror 51.08 {VP VDD D1P}
+    MP2 kick_ref_mp_mirror 55.16 {VP VDD D2P}
+    MPB kick_ref_mp_mirror 59.24 {VP VDD VCN1}
+    MPO2 kick_ref_mp_mirror 63.32 {VP VDD DOP}
 }
 row 61.3 -1 vddk_middle vddk_bottom {
-    MPB2 kick_ref_mpb2 42.72 {VCP VDDK XP}
+    MPB2 kick_ref_mpb2 42.72 {VCP VDD XP}
     MPT kick_ref_mpt 49.4 {VCP XP VCP}
     MPC1 kick_ref_mp_cascode 52.33 {VCP VN D1P}
     MPC2 kick_ref_mp_cascode 56.41 {VCP VP D2P}
@@ -343,8 +342,8 @@ row 61.3 -1 vddk_middle vddk_bottom {
 
 rect nwell 35.98 52.53 67.62 76.52
 ring ntap 36.62 53.15 67.0 75.9 1.0
-tie vddk_middle VDDK 37.12
-tie vddk_middle VDDK 66.25
+tie vddk_middle VDD 37.12
+tie vddk_middle VDD 66.25
 
 # MSP ROW
 # MSP lies along the top edge, flipped so that its drain and source face
@@ -363,7 +362,7 @@ ptap [expr {$block_right - 0.6}] 0.4 $block_right 79.9
 
 # OUTPUT STAGE AND VCN BIAS
 # MNO stands on the upper tie strip. The VCN bias, MND and the clamps on
-# VN, VCN and ND sit above it, below the VDDK well.
+# VN, VCN and ND sit above it, below the mirror well.
 
 set channels(above_strip) {VSS {35.02 m1} OD 35.77 UF 36.37 OK 36.37 UD 36.97 RP 37.57}
 set channels(bias_low) {ND 40.27 XN 40.87 VCN 41.47 VSS 42.07 D2N 42.67 VS 43.27 VN 43.87}
@@ -384,7 +383,7 @@ row 44.42 1 bias_low bias_high {
 
 # DETECTOR AND VCP BIAS
 # The VN-gated copies MNU, MNS and MNQ with their switches, right of the
-# VDDK well.
+# mirror well.
 
 set channels(detector_middle) {KI 47.11 VN 47.71 UP 48.31 VS 48.91 SD 49.51 QF 49.51 VCP1 50.11
     VSS 50.71 VCP 51.31}
@@ -412,7 +411,7 @@ tie detector_middle VSS $rail_x
 set channels(vdd_top) {VDD {32.98 m1} SC 32.03 P1 32.03 VCN 31.43 SN 30.83 VN 30.23
     UPB 29.63 SGD 29.03 UD 28.43}
 set channels(vdd_middle) {UP 26.23 UPB 25.63 KI 25.03 SGD 24.43 KB 23.83 UD 23.23}
-set channels(vdd_bottom) {SN 18.03 VCP 17.43 SQ 16.83 VDDK 16.23 UD 15.63 UP 15.03 VDD {14.08 m1}}
+set channels(vdd_bottom) {SN 18.03 VCP 17.43 SQ 16.83 UD 15.63 UP 15.03 VDD {14.08 m1}}
 
 row 27.88 -1 vdd_top vdd_middle {
     MSC kick_ref_msc 62.14 {SGD VDD SC}
@@ -426,7 +425,6 @@ row 27.88 -1 vdd_top vdd_middle {
 row 18.58 1 vdd_bottom vdd_middle {
     MSD kick_ref_mp_seed 57.14 {SGD VDD SN}
     MSQ kick_ref_mp_seed 68.22 {SGD VCP SQ}
-    MHD kick_ref_mhd 75.05 {KB VDD VDDK}
     MPUD kick_ref_mp_detect 77.63 {UD UD VDD}
     MPU kick_ref_mp_detect 80.71 {UD VDD UP}
 }
@@ -461,7 +459,8 @@ reach bias_low VS 27.0      ;# joins the VS track of the array's lower row
 riser VCN $vcn_x {bias_low bias_high vddk_middle 66.3}
 riser VCP 47.8 {vddk_bottom vddk_middle 53.9}
 riser ND 64.6 {bias_low bias_high vddk_middle}
-riser VDDK 66.75 {vdd_bottom vddk_middle}
+riser VDD 66.75 {vddk_middle 14.08}   ;# the mirror well from the VDD ring
+via_stack {via1 via2} 66.65 13.83 66.85 14.33
 riser VSS 67.6 {bias_low 35.02}
 via_stack {via1 via2} 67.5 34.82 67.7 35.22 ;# onto the upper tie strip
 riser UPB 68.6 {inverter_low inverter_high vdd_middle vdd_top bias_high msp_low}

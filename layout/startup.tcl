@@ -220,6 +220,7 @@ device mpe sg13_hv_pmos 4 0.5 1
 device mfd sg13_hv_pmos 2 1 1
 device mfp sg13_hv_pmos 2 1 2
 device mfe1 sg13_hv_pmos 2 2 1
+device mfeh sg13_hv_pmos 1 8 1
 device mnt sg13_hv_pmos 4 0.5 2
 device mcnt sg13_hv_pmos 2 0.5 2
 
@@ -465,11 +466,15 @@ set channels(ns_gate) {KB 31.3 KOB 31.3 KN 31.3 net25 31.3 RB 31.3 ENA 31.85 LAN
 set channels(ns_high) {VSS {36.8 m1}}
 foreach net {RB KI KB LAND LANDN KOB KNB ENB KP KN KO net12 net34} {dict set channels(ns_high) $net 35.95}
 
-set cells {mfe2 mn_small mpm mcpm}
-lassign [line 15.6 0.3 $cells] centres
-set nets {{{KB -9.0} VSS net25} {net25 VN net24} {RB net12 VSS} {RB net34 VSS}}
+# MFX stands between MFE2 and MFSW with its net25 column under the CFEN
+# riser. The row starts at 14.12 so that MFSW, MPM and MCPM stay under the
+# risers placed for them, and MFE2 drops its gate 7.5 um left of its centre
+# to stay on the KB track.
+set cells {mfe2 mn_small mn_small mpm mcpm}
+lassign [line 14.12 0.3 $cells] centres
+set nets {{{KB -7.5} VSS net25} {ENB VSS net25} {net25 VN net24} {RB net12 VSS} {RB net34 VSS}}
 set devices {}
-foreach name {MFE2 MFSW MPM MCPM} cell $cells x $centres net $nets {lappend devices $name $cell $x $net}
+foreach name {MFE2 MFX MFSW MPM MCPM} cell $cells x $centres net $nets {lappend devices $name $cell $x $net}
 row 29.6 1 ns_low ns_gate $devices
 
 set ns_names {MRBO MIKN MB3 MB4 MLIN ML4 ML5 ML6 MINO MINK MINE MSPR MSNL MSNL2 MSOL MSOL2 MPGP MPGCP}
@@ -588,19 +593,28 @@ set ps_low [devices 2.3 0.3 {MRPU MIKP MB1 MB2 MLIP ML1 ML2 ML3 MIPO MIPK MIPE M
      {net33 - net32} {net34 net33 -}}]
 set ps_high [devices 13.3 0.3 {MSPC MPE MFD MFP MFE1 MNT MCNT MCPR2 MCPF} \
     {mp_cascode mpe mfd mfp mfe1 mnt mcnt mp_cascode mfd} \
-    {{VCP KP net1} {ENB net10 VDD} {net23 - VDD} {net23 VDD net24 VDD} {RP net25 VDD} {RP VDD net17 VDD}
+    {{VCP KP net1} {ENB net10 VDD} {net23 - VDD} {net23 VDD net24 VDD} {RP CHARGE VDD} {RP VDD net17 VDD}
      {RP VDD net30 VDD} {net33 - net32} {net34 net35 VCP}}]
 set channels(ps_low) {VDD {38.84 m1} RP 39.8 KI 39.8 KB 39.8 LAND 39.8 LANDN 39.8 KOB 40.35 KNB 39.8
     ENB 40.35 KP 39.8 KN 40.35 KO 39.8 net14 39.8 net18 39.8 net26 39.8 net21 39.8 net32 39.8 net33 40.35}
 set channels(ps_gate) {KI 42.6 KB 43.15 ENA 42.6 LANDN 43.15 KP 43.7 KNB 43.7 KOB 43.7 VCP 44.25 KO 43.7
-    ENB 44.25 KN 43.7 net23 43.7 RP 43.7 net33 43.15 net34 44.8}
-set channels(ps_high) {net1 50.95 KP 51.5 net10 51.5 VDD 50.95 net24 51.5 net25 51.5 net17 51.5 net30 51.5
+    ENB 44.25 KN 43.7 net23 43.7 RP 43.7 net33 43.15 net34 44.8 RSEL 45.35}
+set channels(ps_high) {net1 50.95 KP 51.5 net10 51.5 VDD 50.95 net24 51.5 CHARGE 51.5 net17 51.5 net30 51.5
     net32 50.95 net35 51.5 VCP 50.95}
 foreach k {1 3} {hook MSP $k net1 [ch ps_high net1]}
 row 40.9 1 ps_low ps_gate $ps_low
 row 50.5 -1 ps_high ps_gate $ps_high
 foreach {a b} {MB1 MB2 ML1 ML2 MSPL2 MSPL MCPE MCPR1} {link $a 1 $b 0}
 foreach {name k} {MCPS 1 MFD 0 MCPR2 0} {diode $name $k}
+
+# FLOOR ENABLE
+# MFEH and MFER hang under the array's tie, right of the upper row, with
+# their gates down in the shared gate channel. MFEH's VDD column goes up on
+# Metal1 onto the tie; the net25 track above them meets the CFEN riser.
+set floor_enable [devices 34.25 0.3 {MFEH MFER} {mfeh mp_unit} {{RP - net25} {RSEL net25 CHARGE}}]
+set channels(floor_enable) {net25 49.55 CHARGE 49.55}
+row 48.9 -1 floor_enable ps_gate $floor_enable
+strap MFEH 0 50.5
 
 # OUTPUT
 
@@ -653,7 +667,11 @@ riser net33 52.7 [list [ch ps_low net33] [ch ps_gate net33]]
 riser net26 45.0 [list 19.12 20.12 [ch ps_low net26]]
 route net32 47.6 [list 30.33 [list [ch ps_high net32]] 53.25 [list [ch ps_low net32]]]
 route net24 43.4 [list 19.77 [list [ch ps_high net24]] 37.61 {29.1}]
-route net25 42.8 [list 36.1 {29.1 31.3} 21.75 [list [ch ps_high net25]]]
+riser net25 36.1 [list 29.1 31.3 [ch floor_enable net25]]
+route CHARGE 42.8 [list 21.75 [list [ch ps_high CHARGE]] [column MFER 1] [list [ch floor_enable CHARGE]]]
+
+# RSEL out to a port pad at the right edge
+riser RSEL 61.0 [list [ch ps_gate RSEL]] 46.4
 route net34 34.4 [list 43.19 {28.55} 49.46 [list 35.95 [ch ps_gate net34]]]
 
 # MIM CAPACITORS
@@ -708,6 +726,7 @@ label_port VNO m3 8 8.08 15.0 8.38 15.6
 label_port KI m3 9 4.56 40.5 4.86 41.0
 label_port KB m3 10 [expr {[column MB3 0] - 0.15}] 33.0 [expr {[column MB3 0] + 0.15}] 33.5
 label_port RP m3 11 38.99 46.0 39.29 46.5
+label_port RSEL m3 12 60.85 45.85 61.15 46.35
 
 draw_tracks
 write_gds startup

@@ -4,8 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {cuts every leakage path
-while KI is low} 300 -975 0 0 0.2 0.2 {layer=8}
 T {same stack and
 current as the core} 465 -240 0 0 0.2 0.2 {layer=8}
 T {holds VCN through
@@ -32,24 +30,20 @@ T {cascodes need
 bias to start} 1960 760 0 0 0.2 0.2 {layer=8}
 T {cascode bias first} 2260 1000 0 0 0.2 0.2 {layer=8}
 N 40 -1000 2400 -1000 {lab=VDD}
-N 220 -880 1660 -880 {lab=VDDK}
+N 220 -880 1660 -880 {lab=VDD}
 N 40 400 3040 400 {lab=VSS}
-N 220 -1000 220 -970 {lab=VDD}
-N 220 -910 220 -880 {lab=VDDK}
-N 220 -940 260 -940 {lab=VDD}
-N 260 -1000 260 -940 {lab=VDD}
-N 100 -940 180 -940 {lab=KB}
+N 220 -1000 220 -880 {lab=VDD}
 N 240 -400 240 -230 {lab=VCN}
 N 240 -170 240 400 {lab=VSS}
 N 240 -200 280 -200 {lab=VSS}
 N 280 -200 280 400 {lab=VSS}
 N 160 -200 200 -200 {lab=KB}
-N 400 -880 400 -810 {lab=VDDK}
-N 400 -780 440 -780 {lab=VDDK}
-N 440 -880 440 -780 {lab=VDDK}
+N 400 -880 400 -810 {lab=VDD}
+N 400 -780 440 -780 {lab=VDD}
+N 440 -880 440 -780 {lab=VDD}
 N 320 -780 360 -780 {lab=VP}
 N 400 -750 400 -670 {lab=VCN1}
-N 360 -640 400 -640 {lab=VDDK}
+N 360 -640 400 -640 {lab=VDD}
 N 440 -640 740 -640 {lab=VCP}
 N 400 -610 400 -400 {lab=VCN}
 N 400 -400 400 -230 {lab=VCN}
@@ -69,15 +63,15 @@ N 600 -400 600 -130 {lab=VCN}
 N 600 -70 600 400 {lab=VSS}
 N 680 -400 680 -200 {lab=VCN}
 N 680 -200 760 -200 {lab=VCN}
-N 600 -880 600 -750 {lab=VDDK}
+N 600 -880 600 -750 {lab=VDD}
 N 600 -690 600 -640 {lab=VCP}
-N 600 -720 640 -720 {lab=VDDK}
-N 640 -880 640 -720 {lab=VDDK}
+N 600 -720 640 -720 {lab=VDD}
+N 640 -880 640 -720 {lab=VDD}
 N 520 -720 560 -720 {lab=KI}
-N 800 -880 800 -810 {lab=VDDK}
-N 800 -780 840 -780 {lab=VDDK}
-N 840 -880 840 -640 {lab=VDDK}
-N 800 -640 840 -640 {lab=VDDK}
+N 800 -880 800 -810 {lab=VDD}
+N 800 -780 840 -780 {lab=VDD}
+N 840 -880 840 -640 {lab=VDD}
+N 800 -640 840 -640 {lab=VDD}
 N 800 -750 800 -670 {lab=XP}
 N 740 -780 760 -780 {lab=VCP}
 N 740 -640 760 -640 {lab=VCP}
@@ -97,10 +91,10 @@ N 800 80 840 80 {lab=VSS}
 N 840 -200 840 400 {lab=VSS}
 N 800 -170 800 -90 {lab=VCP1}
 N 800 -30 800 50 {lab=QF}
-N 1100 -880 1100 -810 {lab=VDDK}
-N 1060 -780 1100 -780 {lab=VDDK}
-N 1060 -880 1060 -780 {lab=VDDK}
-N 1100 -640 1140 -640 {lab=VDDK}
+N 1100 -880 1100 -810 {lab=VDD}
+N 1060 -780 1100 -780 {lab=VDD}
+N 1060 -880 1060 -780 {lab=VDD}
+N 1100 -640 1140 -640 {lab=VDD}
 N 1100 -750 1100 -670 {lab=D1P}
 N 1100 -610 1100 -400 {lab=VN}
 N 1100 -400 1100 -230 {lab=VN}
@@ -123,11 +117,11 @@ N 1300 130 1300 400 {lab=VSS}
 N 1300 100 1340 100 {lab=VSS}
 N 1340 100 1340 400 {lab=VSS}
 N 1220 100 1260 100 {lab=KB}
-N 1500 -880 1500 -810 {lab=VDDK}
-N 1500 -780 1540 -780 {lab=VDDK}
-N 1540 -880 1540 -640 {lab=VDDK}
+N 1500 -880 1500 -810 {lab=VDD}
+N 1500 -780 1540 -780 {lab=VDD}
+N 1540 -880 1540 -640 {lab=VDD}
 N 1420 -640 1460 -640 {lab=VCP}
-N 1500 -640 1540 -640 {lab=VDDK}
+N 1500 -640 1540 -640 {lab=VDD}
 N 1500 -750 1500 -670 {lab=D2P}
 N 1500 -610 1500 -520 {lab=VP}
 N 1500 -520 1500 -230 {lab=VP}
@@ -137,10 +131,10 @@ N 1500 -60 1540 -60 {lab=VSS}
 N 1500 -170 1500 -90 {lab=D2N}
 N 1500 -30 1500 0 {lab=VS}
 N 1500 0 2000 0 {lab=VS}
-N 1660 -880 1660 -730 {lab=VDDK}
+N 1660 -880 1660 -730 {lab=VDD}
 N 1660 -670 1660 -520 {lab=VP}
 N 1500 -520 1660 -520 {lab=VP}
-N 1540 -700 1660 -700 {lab=VDDK}
+N 1540 -700 1660 -700 {lab=VDD}
 N 1700 -700 1740 -700 {lab=KI}
 N 1660 200 1780 200 {lab=TAP}
 N 1700 230 1740 230 {lab=RSEL}
@@ -186,12 +180,12 @@ N 2100 -270 2100 400 {lab=VSS}
 N 2060 -300 2100 -300 {lab=VSS}
 N 2060 -300 2060 400 {lab=VSS}
 N 2140 -300 2180 -300 {lab=KB}
-N 2600 -880 2780 -880 {lab=VDDK}
-N 2700 -880 2700 -810 {lab=VDDK}
-N 2700 -780 2740 -780 {lab=VDDK}
-N 2740 -880 2740 -640 {lab=VDDK}
+N 2600 -880 2780 -880 {lab=VDD}
+N 2700 -880 2700 -810 {lab=VDD}
+N 2700 -780 2740 -780 {lab=VDD}
+N 2740 -880 2740 -640 {lab=VDD}
 N 2620 -780 2660 -780 {lab=VP}
-N 2700 -640 2740 -640 {lab=VDDK}
+N 2700 -640 2740 -640 {lab=VDD}
 N 2620 -640 2660 -640 {lab=VCP}
 N 2700 -750 2700 -670 {lab=DOP}
 N 2700 -610 2700 -400 {lab=ND}
@@ -304,7 +298,6 @@ C {ipin.sym} 700 80 0 0 {name=p2 lab=KI}
 C {ipin.sym} 100 -940 0 0 {name=p3 lab=KB}
 C {ipin.sym} 1700 230 0 0 {name=p4 lab=RSEL}
 C {iopin.sym} 3120 -480 0 0 {name=p5 lab=RP}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -940 0 0 {name=MHD l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1120 -60 0 1 {name=MN1 l=0.5u w=50u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1480 -60 0 0 {name=MN2[1:8] l=0.5u w=50u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1080 -200 0 0 {name=MNC1 l=0.5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -367,10 +360,10 @@ C {lab_pin.sym} 1620 330 0 0 {name=l4 lab=R[7:58],VSS}
 C {lab_pin.sym} 1660 200 0 0 {name=l5 lab=TAP}
 C {lab_pin.sym} 160 -200 0 0 {name=l6 lab=KB}
 C {lab_pin.sym} 320 -780 0 0 {name=l7 lab=VP}
-C {lab_pin.sym} 360 -640 0 0 {name=l8 lab=VDDK}
+C {lab_pin.sym} 360 -640 0 0 {name=l8 lab=VDD}
 C {lab_pin.sym} 720 -60 0 0 {name=l9 lab=VN}
 C {lab_pin.sym} 520 -720 0 0 {name=l10 lab=KI}
-C {lab_pin.sym} 1140 -640 0 1 {name=l11 lab=VDDK}
+C {lab_pin.sym} 1140 -640 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 1020 -200 0 0 {name=l12 lab=VCN}
 C {lab_pin.sym} 1140 -200 0 1 {name=l13 lab=VSS}
 C {lab_pin.sym} 1220 100 0 0 {name=l14 lab=KB}
@@ -385,7 +378,7 @@ C {lab_pin.sym} 2220 -60 0 0 {name=l22 lab=KI}
 C {lab_pin.sym} 1920 -200 0 0 {name=l23 lab=VCN}
 C {lab_pin.sym} 1920 -60 0 0 {name=l24 lab=VN}
 C {lab_pin.sym} 2180 -300 0 1 {name=l25 lab=KB}
-C {lab_pin.sym} 2600 -880 0 0 {name=l26 lab=VDDK}
+C {lab_pin.sym} 2600 -880 0 0 {name=l26 lab=VDD}
 C {lab_pin.sym} 2620 -780 0 0 {name=l27 lab=VP}
 C {lab_pin.sym} 2620 -640 0 0 {name=l28 lab=VCP}
 C {lab_pin.sym} 2520 -300 0 0 {name=l29 lab=KB}
@@ -406,7 +399,7 @@ C {lab_pin.sym} 1830 940 0 0 {name=l43 lab=KB}
 C {lab_pin.sym} 1900 1010 0 1 {name=l44 lab=VCN}
 C {lab_pin.sym} 2200 860 0 1 {name=l45 lab=VCP}
 C {lab_pin.sym} 2120 1200 0 0 {name=l46 lab=KI}
-C {lab_wire.sym} 340 -880 0 0 {name=l76 lab=VDDK}
+C {lab_wire.sym} 340 -880 0 0 {name=l76 lab=VDD}
 C {lab_wire.sym} 400 -710 0 0 {name=l47 lab=VCN1}
 C {lab_wire.sym} 400 -130 0 0 {name=l48 lab=XN}
 C {lab_wire.sym} 500 -400 0 0 {name=l49 lab=VCN}

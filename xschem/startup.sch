@@ -15,6 +15,7 @@ C {iopin.sym} 2840 -60 2 0 {name=p7 lab=VNO}
 C {opin.sym} 6160 -210 0 0 {name=p8 lab=KI}
 C {opin.sym} 5760 -300 0 0 {name=p9 lab=KB}
 C {iopin.sym} -60 -460 2 0 {name=p10 lab=RP}
+C {ipin.sym} 4640 550 0 0 {name=p11 lab=RSEL}
 N -100 -600 3320 -600 {lab=VDD}
 N -100 0 6480 0 {lab=VSS}
 
@@ -535,7 +536,13 @@ shortfall into VN} 4420 445 0 0 0.2 0.2 {layer=8}
 T {keeps the PMOS
 drain off VN} 4340 740 0 0 0.2 0.2 {layer=8}
 T {one reference finger
-charges CFEN} 4820 445 0 0 0.2 0.2 {layer=8}
+charges CFEN, 500 nA} 4520 500 0 1 0.2 0.2 {layer=8}
+T {an eighth of a finger on
+the 5 uA range, where the
+reference rings longer
+against its own current} 4960 445 0 0 0.2 0.2 {layer=8}
+T {clears CFEN while EN is low,
+so every start waits again} 4330 1020 0 0 0.2 0.2 {layer=8}
 T {slow off, so VN sees
 no edge at release} 4820 925 0 0 0.2 0.2 {layer=8}
 T {floor waits out
@@ -595,7 +602,28 @@ N 4720 460 4740 460 {lab=VDD}
 N 4740 460 4740 400 {lab=VDD}
 N 4680 460 4640 460 {lab=RP}
 C {lab_pin.sym} 4640 460 0 0 {name=l58 lab=RP}
-N 4720 490 4720 910 {lab=FEN}
+N 4720 490 4720 520 {lab=CHARGE}
+C {lab_wire.sym} 4720 505 0 0 {name=w10 lab=CHARGE}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4700 550 0 0 {name=MFER l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 4720 550 4740 550 {lab=VDD}
+N 4740 550 4740 460 {lab=VDD}
+N 4680 550 4640 550 {lab=RSEL}
+N 4720 580 4720 910 {lab=FEN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4900 460 0 0 {name=MFEH l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 4920 430 4920 400 {lab=VDD}
+N 4920 460 4940 460 {lab=VDD}
+N 4940 460 4940 400 {lab=VDD}
+N 4880 460 4860 460 {lab=RP}
+C {lab_pin.sym} 4860 460 0 0 {name=l70 lab=RP}
+N 4920 490 4920 600 {lab=FEN}
+N 4720 600 4920 600 {lab=FEN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4520 940 0 0 {name=MFX l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 4540 910 4540 600 {lab=FEN}
+N 4540 970 4540 1000 {lab=VSS}
+N 4540 940 4560 940 {lab=VSS}
+N 4560 940 4560 1000 {lab=VSS}
+N 4500 940 4460 940 {lab=ENB}
+C {lab_pin.sym} 4460 940 0 0 {name=l71 lab=ENB}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4700 940 0 0 {name=MFE2 l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 4720 970 4720 1000 {lab=VSS}
 N 4720 940 4740 940 {lab=VSS}
