@@ -90,7 +90,7 @@ The plan was reviewed before design by reviewers who had no part in it and who w
    * - S4
      - Every EN and the 1 ms ramp. The copy starts from zero each time, so it needs a seed that stops near a quarter of its final current and fires again if the copy falls back.
      - serious
-     - kick_ref's seeds push its VN, VCN, VP and VCP until a replica of its MN1 sees MN2 above about a quarter, and are gated by that sense, so they fire again if the copy falls back (not exercised by a run of its own). The copy overshoots its final current by 1.7 to 4.9 times for a few hundred ns after the seeds stop, so the floor on MN1 waits for a capacitor charged by one reference finger.
+     - kick_ref's seeds push its VN, VCN, VP and VCP until a replica of its MN1 sees MN2 above about a quarter, and are gated by that sense, so they fire again if the copy falls back (not exercised by a run of its own). The copy rings about its final current for a few hundred ns after the seeds stop, so the floor on MN1 waits for a capacitor charged from the reference (C5).
      - startup bench, 1 us and 1 ms ramps and EN, every corner, with lock detection; crossings at 2.2 V and 3.6 V (runs/crossings.md).
    * - C1
      - ss, -40 C, 3.6 V, 500 nA range, first start-up: the sinks overshoot by 153% after EN and after the disabled range change.
@@ -112,6 +112,11 @@ The plan was reviewed before design by reviewers who had no part in it and who w
      - serious
      - Second start-up (S1).
      - project rows enable_overshoot_lo_mismatch and enable_overshoot_hi_mismatch.
+   * - C5
+     - 5 uA at ff, -40 C, 2.2 V, and EN raised again mid-kick: the floor starts while kick_ref rings, 13 to 21%.
+     - serious
+     - 5 uA floor delay eight times longer, cleared with EN low; kick_ref without header.
+     - rows enable_overshoot_hi_ff_cold_2v2, restart_*.
 
 Review of the whole-IP layout and the RANGE mode
 ------------------------------------------------

@@ -4,6 +4,8 @@ K {}
 V {}
 S {}
 E {}
+T {no header: the clamps hold the PMOS gates at VDD
+while KI is low, so every kick starts alike} 260 -975 0 0 0.2 0.2 {layer=8}
 T {same stack and
 current as the core} 465 -240 0 0 0.2 0.2 {layer=8}
 T {holds VCN through

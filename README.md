@@ -87,7 +87,8 @@ MN1 and the eight MN2 units are 100u/0.5u each, the PMOS mirror and every output
 The start-up runs from EN until cascoded copies of VP, VN and VNO each pass 0.6 of their final current. Its reference comes from kick_ref, a half-size copy of the loop with its own seeds and its own RANGE tap. The copy runs only while the kick is on and sinks four times the loop's final current from the start-up's diode RP, and every aim in the start-up is a whole finger of that diode, so the landing tracks the loop over process, temperature, supply and RANGE.
 - Weak-inversion followers (knees) pull VP, VN and VNO to where the loop would carry a tenth of its final current, and VCP and VCN to half their diode current. A tenth is far enough below final that the knees' own mismatch does not matter, and at the final operating point they carry almost nothing.
 - The landing is a feed-forward floor on MN1. It injects the shortfall of a copy of MP1 below 0.94 of the final current, so the loop cannot stay below 0.94 and the floor adds nothing once the loop is above it. VP and the sinks then settle as diodes on MN2 and MR.
-- The floor waits for a small capacitor charged by one reference finger, because the copy overshoots its own final current for a few hundred ns after its seeds let go.
+- The floor waits for a small capacitor, because the copy rings about its final current for a few hundred ns after its seeds let go, on either range. One reference finger charges it on the 500 nA range and an eighth of one on the 5 uA range, so the wait is about the same time on both. On the 5 uA range the senses can release the kick before the floor is enabled (at ss_cold they do), and the loop then lands from the knees by itself.
+- The capacitor is cleared while EN is low, and the copy's PMOS side sits on VDD with its gates clamped to it whenever the copy is off, so a start always begins from the same state, however short the EN low before it.
 - After release the copy, the knees and the floor are off, and the sense copies have nothing to work against, so the start-up draws no current. The knee gates only drift after release, so no edge reaches a bias node.
 
 Each output pin drives the next stage in the benches: the input of a cascoded sg13_hv mirror whose far rail a clamped servo moves so that the pin sits 0.7 V from the output's own rail.

@@ -129,3 +129,10 @@ The rest of the coupling lies between the source and drain columns of the device
 ## Start-up drawn, first LVS
 The first drawing of the start-up (layout/startup.tcl) failed LVS with ENB and net23 on one net. In the PMOS logic rows MSPL2 (gate ENB, lower row) and MFP (gate net23, upper row) stood with their gate contacts 0.15 um apart in x, and each gate drops on Metal1 into the channel between the rows, MSPL2's up to the ENB track and MFP's down to the net23 track, which lay below it. The two drops overlapped on Metal1. The channel's track heights had also been given before net23's riser was added, so its track reached under ENB's span.
 Fix: MSPL2's gate contact moved 0.75 um along its gate, net23's riser entered in the channel's spans, and the channel heights written out in the script. LVS then matched (signoff run signoff/bias_core.toml --only drc,lvs,pex on commit e4347e5 of the block).
+
+## Floor started inside kick_ref's ringing
+At ff, -40 C, 2.2 V with bcs passives, every source overshot by 13.4% after EN on the 5 uA range, and by 20.8% when EN rose again 200 ns after it had dropped during the kick. At ss with bcs passives the same restart gave 14.5% on the 500 nA range and 15.7% on the 5 uA range (exploration runs of the enable deck with its restart event on commit 4a8df07, start-up from its schematic; runs/enable-restart.md). The floor on MN1 waits for CFEN, which one reference finger charges. On the 500 nA range that takes about 1 us at ss_cold, about as long as the copy in kick_ref rings after its seeds let go. On the 5 uA range the finger carries ten times the current, so CFEN was full within about 50 ns, while the copy rang for 0.3 to 0.5 us with a first peak of 1.7 to 3.4 times its final current, and the floor aimed at 0.94 of that. kick_ref's PMOS supply VDDK came through the header MHD and floated while the copy was off. Its PMOS gates, clamped to VDDK, were left anywhere between -0.5 and 0.2 V by the last edges, so a restart began with the copy half on, and the copy alone peaked at up to 9.95 times its final current after a restart against 2.18 times from power-up (ss with bcs passives, 500 nA range).
+- Attempt 1, damping the copy (kick_ref alone into a copy of the RP diode, eight corners, a deck kept outside the project): a capacitor from the copy's VP to VN of 5u to 12u raised the 500 nA peaks to between 2 and 30 times final. One from VP to its supply of 10u held the 5 uA peak to 1.3 times after a first start (2.6 after a restart) but stretched the 500 nA copy's settling to 3.3 us at ss_cold and left it unstarted after 4 us at ss, -40 C, 3.6 V; at 20u several corners did not start. Not kept.
+- Attempt 2, a sense in kick_ref that holds the floor off while the copy runs above 1.25 times its final current (an MN1 replica at VSS against an MN2 replica at VS through a 1:4 PMOS mirror): its replica loaded VS by 9%, the copy rang harder (5 uA peaks 2.0 to 3.7 times), and the sense's mirror lagged the 30 ns peak at tt so that its output never rose past 0.25 V. Not kept.
+- Attempt 3, CFEN charged by an eighth of a finger on the 5 uA range and cleared while EN is low, kick_ref unchanged: 3.2% and 2.0% at ff, -40 C, 2.2 V, but 8.5% on the 500 nA restart at ss with bcs passives, where the copy's tenfold peak after the restart filled CFEN early.
+Fix: attempt 3, and kick_ref without its header, so the copy's PMOS gates sit clamped at VDD whenever it is off and every kick starts from one state (the copy alone then peaked at 1.11 times after that restart). With kick_ref and the start-up on their schematics the enable bench stayed below 6.7% at all eight corners and crossings, restart included, with 500 nA settling at most 4.58 us (ss, -40 C, 3.6 V). On the 5 uA range the senses now release the kick before CFEN is full (node waveforms at ss_cold and at ss with bcs passives), and the loop lands from the knees; its own overshoot there is 6.7% at ss with bcs passives, where the old start-up gave 6.8% too.
